@@ -1,0 +1,50 @@
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot
+SIGNOFF_JOBS ?= $(shell nproc)
+
+.PHONY: all rtl synth test tcltest signoff demo charge clean
+
+all: rtl synth
+
+rtl: build/julmon_ctrl.vvp
+
+build/julmon_ctrl.vvp: rtl/julmon_ctrl.sv benches/julmon_ctrl_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -s julmon_ctrl_cosim -o $@ $^
+
+# synthesis check of the control logic on generic gates
+synth: build/julmon_ctrl.synth.v
+
+build/julmon_ctrl.synth.v: rtl/julmon_ctrl.sv
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/julmon_ctrl.synth.log \
+		-p "read_slang $<; synth -top julmon_ctrl; check -assert; write_verilog -noattr $@"
+
+test: all
+	@set -o pipefail; status=0; passed=0; failed=0; \
+	if tclsh tests/all.tcl; then passed=$$((passed+1)); else failed=$$((failed+1)); status=1; fi; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		if signoff run $$config -j $(SIGNOFF_JOBS); then passed=$$((passed+1)); else failed=$$((failed+1)); status=1; fi; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "suites: $$passed passed, $$failed failed"; \
+	exit $$status
+
+tcltest:
+	tclsh tests/all.tcl
+
+# one conversion at tt, with its code and nominal dB value
+demo: all
+	signoff sim signoff/julmon.toml demo --corner tt
+
+# net charge per pulse on vc; recorded, not a row
+charge:
+	@mkdir -p runs
+	@set -o pipefail; for corner in $(CORNERS); do \
+		signoff sim signoff/julmon.toml charge --corner $$corner; \
+	done | tee runs/charge.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,230 @@
+#!/usr/bin/env tclsh
+# usage: conv.tcl conv_fine|conv_fast|transfer|demo
+
+source [file join [file dirname [file normalize [info script]]] .. tools caldb.tcl]
+source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+# mode, inputs above vcm, clk high times (the interface allows 249 to 251 ns)
+set benches {
+    conv_fine {fine {1.0 0.1 0.01} {250e-9}}
+    conv_fast {fast {1.0 0.01} {250e-9 249e-9 251e-9}}
+    transfer  {fine {1.0 0.5 0.2 0.1 0.05 0.02 0.01} {250e-9}}
+    demo      {fine {0.1} {250e-9}}
+}
+set bench [lindex $argv 0]
+if {![dict exists $benches $bench]} {
+    puts stderr "usage: conv.tcl [join [dict keys $benches] |]"
+    exit 2
+}
+lassign [dict get $benches $bench] mode inputs high_times
+
+set period 500e-9
+set reltol [expr {[info exists env(CONV_RELTOL)] ? $env(CONV_RELTOL) : 1e-3}]
+set first_decision 1.0e-6
+set limit [expr {$mode eq "fine" ? 640 : 160}]
+set folder $env(SIGNOFF_DIR)
+
+# the control logic, linked in so that ngspice sees a short lower-case path
+set vvp [file join $root build julmon_ctrl.vvp]
+if {![file exists $vvp]} {
+    puts stderr "conv: $vvp is missing; run make first"
+    exit 1
+}
+file delete -force [file join $folder ctrl.vvp]
+file link -symbolic [file join $folder ctrl.vvp] $vvp
+
+proc deck {vin mode high} {
+    global env root limit period reltol
+    set fast [expr {$mode eq "fast" ? 1 : 0}]
+    set stop [expr {($limit + 4) * $period}]
+    set duty [format %.4f [expr {$high / $period}]]
+    set level [expr {0.5 + $vin}]
+    return [subst -nocommands {* julmon conversion, $mode mode, vin = $vin V above vcm
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/cells/julmon_core.sp
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vvcm vcm 0 0.5
+vu0 u0 0 1.62
+iref vdd ibias 10u
+cref ibias 0 1p
+
+* input behind its source resistance
+vsig sig 0 $level
+rsrc sig vin 10k
+
+* clock made digital and driven onto clk with 2 ns edges; the logic takes the digital
+* clock, because an analog clock through adc_bridge stopped runs with "timestep too small"
+* at rising edges
+vosc_control osc_control 0 1
+aosc osc_control d_clk clock
+.model clock d_osc cntl_array=[0 2] freq_array=[2e6 2e6] duty_cycle=$duty init_phase=180
++ rise_delay=1p fall_delay=1p
+aclk [d_clk] [clk] clock_driver
+.model clock_driver dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+vrst rst_n 0 pwl(0 0 600n 0 602n {vddl})
+vmode mode 0 {$fast*vddl}
+
+xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
+
+* control logic in Icarus
+abridge [rst_n mode cmp] [d_rst_n d_mode d_cmp] to_logic
+.model to_logic adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=50p fall_delay=50p
+actrl [d_clk d_rst_n d_mode d_cmp] [d_pre d_run d_fast d_code_fast d_valid d_over d_under
++ d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["./ctrl.vvp"]
+adrive [d_pre d_run d_fast] [pre run fast] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n
+cpins_pre pre 0 5f
+cpins_run run 0 5f
+cpins_fast fast 0 5f
+
+* readback of the result, 0 V or 1 V
+aread [d_valid d_over d_under d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [valid over under c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] readback
+.model readback dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+aslow [d_valid] [valid_late] late
+.model late dac_bridge out_low=0 out_high=1 t_rise=40n t_fall=40n
+
+* every conversion follows a 10 mV one, the longest recovery of the precharge
+.ic v(xcore.vc)=0.51
+
+* The logic's bridges force trtol to 1, which triples the time points, so the usual
+* truncation error is restored.
+.option xtrtol=7 reltol=$reltol
+
+.control
+save v(vddl) v(pre) v(valid) v(valid_late) v(over) v(under) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)
+stop when v(valid_late) > 0.5
+tran 10n $stop 0 10n uic
+let half = v(vddl)[0]/2
+meas tran t_pre when v(pre)=$&half rise=1
+meas tran t_valid when v(valid)=0.5 rise=1
+let t_read = t_valid + 5n
+meas tran b9 find v(c9) at=$&t_read
+meas tran b8 find v(c8) at=$&t_read
+meas tran b7 find v(c7) at=$&t_read
+meas tran b6 find v(c6) at=$&t_read
+meas tran b5 find v(c5) at=$&t_read
+meas tran b4 find v(c4) at=$&t_read
+meas tran b3 find v(c3) at=$&t_read
+meas tran b2 find v(c2) at=$&t_read
+meas tran b1 find v(c1) at=$&t_read
+meas tran b0 find v(c0) at=$&t_read
+meas tran flag_over find v(over) at=$&t_read
+meas tran flag_under find v(under) at=$&t_read
+meas tran idd_avg avg i(vdd) from=$&t_pre to=$&t_valid
+meas tran iddl_avg avg i(vddl) from=$&t_pre to=$&t_valid
+let code = floor(0.5 + b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6 + 128*b7 + 256*b8 + 512*b9)
+let t_trip = 1.0u + code*500n - 2n
+let t_before = t_trip - 500n
+let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
+meas tran d_trip find preamp_out at=$&t_trip
+meas tran d_before find preamp_out at=$&t_before
+meas tran vc_trip find v(xcore.vc) at=$&t_trip
+meas tran vf_first find v(xcore.vf) at=998n
+print code
+.endc
+.end
+}]
+}
+
+proc convert {vin mode high} {
+    global folder period first_decision
+    set name [format "%s_%gmv_%gns" $mode [expr {$vin * 1000}] [expr {$high * 1e9}]]
+    set values [spicerun::run $folder $name [deck $vin $mode $high]]
+    foreach key {t_pre t_valid code flag_over flag_under idd_avg iddl_avg d_trip d_before vc_trip vf_first} {
+        if {![dict exists $values $key]} {
+            error "conv: the run $name printed no $key"
+        }
+    }
+    dict with values {}
+    set code [expr {int(round($code))}]
+
+    # the code must agree with the time valid took
+    set periods [expr {($t_valid - $t_pre) / $period}]
+    if {abs($periods - ($code + 1)) > 0.05} {
+        error "conv: run $name read code $code but valid came after [format %.2f $periods] periods"
+    }
+
+    set count [caldb::unrounded_count $code $d_before $d_trip]
+    return [dict create name $name code $code count $count tconv [expr {$t_valid - $t_pre}] \
+        over [expr {$flag_over > 0.5}] under [expr {$flag_under > 0.5}] \
+        idd [expr {-($idd_avg + $iddl_avg)}] vf_first [expr {$vf_first - 0.5}]]
+}
+
+set results [dict create]
+foreach high $high_times {
+    foreach vin $inputs {
+        set result [convert $vin $mode $high]
+        dict set results $high $vin $result
+        set label [format "%gmv" [expr {$vin * 1000}]]
+        if {$high != 250e-9} {
+            append label [format "_%gns" [expr {$high * 1e9}]]
+        }
+        puts [format "code_%s = %d" $label [dict get $result code]]
+        puts [format "count_%s = %.4f" $label [dict get $result count]]
+        puts [format "over_%s = %d" $label [dict get $result over]]
+        puts [format "under_%s = %d" $label [dict get $result under]]
+        puts [format "u0_held_%s_mv = %.3f" $label [expr {[dict get $result vf_first] * 1000}]]
+    }
+}
+
+proc field {high vin key} {
+    dict get $::results $high $vin $key
+}
+
+proc records {key} {
+    join [lmap vin $::inputs {format "vin=%s count=%s" $vin [field 250e-9 $vin $key]}] \n
+}
+
+# mean step and conversion time, worst over the clk high times
+if {$bench in {conv_fine conv_fast}} {
+    set worst_step 0.0
+    set worst_time 0.0
+    foreach high $high_times {
+        set span [expr {[field $high 0.01 code] - [field $high 1.0 code]}]
+        if {$span <= 0} {
+            error "conv: the 10 mV code is not above the 1.0 V code"
+        }
+        set step [expr {40.0 / $span}]
+        set time [expr {[field $high 0.01 tconv] * 1e6}]
+        if {$high != 250e-9} {
+            puts [format "step_%gns_db = %.5f" [expr {$high * 1e9}] $step]
+            puts [format "tconv_%gns_us = %.3f" [expr {$high * 1e9}] $time]
+        } else {
+            puts [format "step_nominal_db = %.5f" $step]
+        }
+        set worst_step [expr {max($worst_step, $step)}]
+        set worst_time [expr {max($worst_time, $time)}]
+    }
+    puts [format "step_db = %.5f" $worst_step]
+    puts [format "tconv_us = %.3f" $worst_time]
+    puts [format "idd_ua = %.2f" [expr {[field 250e-9 0.01 idd] * 1e6}]]
+}
+if {$bench eq "conv_fine"} {
+    set codes [caldb::parse [records code]]
+    set counts [caldb::parse [records count]]
+    set low [field 250e-9 0.1 code]
+    puts [format "decade_ratio = %.5f" [expr {double([field 250e-9 0.01 code] - $low) / ($low - [field 250e-9 1.0 code])}]]
+    puts [format "err_10mv_code_db = %.4f" [caldb::error_db $codes 0.01]]
+    puts [format "err_10mv_cont_db = %.4f" [caldb::error_db $counts 0.01]]
+    puts [format "err_10mv_db = %.4f" [caldb::worst_phase_db $counts 0.01]]
+}
+if {$bench eq "transfer"} {
+    set pairs {}
+    foreach vin $inputs {
+        lappend pairs $vin [field 250e-9 $vin code]
+    }
+    puts [format "fit_err_db = %.4f" [expr {abs([caldb::fit_error_db $pairs])}]]
+}
+if {$bench eq "demo"} {
+    # the code's bin centre at the plan's typical fine step of 0.139 dB
+    set code [field 250e-9 0.1 code]
+    puts [format "input_db = %.2f" [expr {20.0 * log10(1.12) - 0.139 * ($code + 0.5)}]]
+}

@@ -1,0 +1,74 @@
+julmon equivalent offset: decay asymptote less the comparator's trip point
+.include ../cells/julmon_core.sp
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vvcm vcm 0 0.5
+iref vdd ibias 10u
+cref ibias 0 1p
+
+* precharge levels of the two decay windows, 30 mV and 10 mV above vcm
+vu0 u0 0 pwl(0 0.53 3.5u 0.53 3.502u 0.51)
+
+* input below the decay, then ramped across it by 0.1 mV a period
+vsig sig 0 pwl(0 0.505 6.5u 0.5062 36.5u 0.5122)
+rsrc sig vin 10k
+
+* clock and control pins from the bench, with real edges; no logic acts here
+vclk clk 0 pulse(0 {vddl} 0 2n 2n 248n 500n)
+vpre pre 0 pwl(0 0 753n 0 755n {vddl} 1003n {vddl} 1005n 0 3753n 0 3755n {vddl} 4003n {vddl} 4005n 0)
+vrun run 0 pwl(0 0 1003n 0 1005n {vddl} 3.3u {vddl} 3.302u 0 4003n 0 4005n {vddl} 6.3u {vddl} 6.302u 0)
+vfast fast 0 0
+cload_cmp cmp 0 5f
+
+xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
+.ic v(xcore.vc)=0.53
+
+* decay steps of a few uV are measured, so the tolerances are tighter than elsewhere
+.option reltol=1e-5 xtrtol=7
+
+.control
+save v(vddl) v(xcore.vf) v(vcm) v(vin) v(cmp)
+tran 10n 36.5u 0 10n uic
+
+* four steps in each window, the first from 30 mV and the second from 10 mV
+let level = v(xcore.vf) - v(vcm)
+let sum_high = 0
+let sum_low = 0
+let k = 1
+while k <= 5
+  let at_high = 1u + k*500n - 2n
+  let at_low = 4u + k*500n - 2n
+  meas tran level_high find level at=$&at_high
+  meas tran level_low find level at=$&at_low
+  if k = 1
+    let first_high = level_high
+    let first_low = level_low
+  end
+  if k < 5
+    let sum_high = sum_high + level_high
+    let sum_low = sum_low + level_low
+  else
+    let last_high = level_high
+    let last_low = level_low
+  end
+  let k = k + 1
+end
+let drop_high = first_high - last_high
+let drop_low = first_low - last_low
+* each step is (1 - xi)(level + shift), so the decay tends to -shift
+let shift = (drop_low*sum_high - drop_high*sum_low)/(4*(drop_high - drop_low))
+
+* comparator trip on the slow ramp, read at its decision edge
+let half = v(vddl)[0]/2
+meas tran t_trip when v(cmp)=$&half rise=1 td=6.5u
+let t_decide = floor(t_trip/500n)*500n - 1n
+meas tran vin_trip find v(vin) at=$&t_decide
+meas tran vf_trip find v(xcore.vf) at=$&t_decide
+let threshold = vin_trip - vf_trip
+let vos_mv = 1000*(shift - threshold)
+let shift_mv = 1000*shift
+let threshold_mv = 1000*threshold
+print vos_mv shift_mv threshold_mv
+.endc
+.end

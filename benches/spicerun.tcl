@@ -1,0 +1,41 @@
+namespace eval spicerun {}
+
+# Run one ngspice deck in folder and return the dict of every "name = number" it printed.
+# Any error line, a non-zero exit or a run that printed nothing fails.
+proc spicerun::run {folder name text} {
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set file [open $deck w]
+    puts $file $text
+    close $file
+    set here [pwd]
+    cd $folder
+    set status [catch {exec -ignorestderr ngspice -b $name.sp >& $log} message]
+    cd $here
+    set file [open $log]
+    set output [read $file]
+    close $file
+    if {$status} {
+        error "spicerun: ngspice failed on $name: [lindex [split $message \n] 0]; see $log"
+    }
+    return [values $name $output]
+}
+
+proc spicerun::values {name output} {
+    set pattern {^(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|no such vector|failed!}
+    foreach line [split $output \n] {
+        if {[regexp -nocase -- {^\s*(\S*meas\S*\s+\S+\s+\S+.*failed|Error)} $line] || [regexp -- $pattern [string trim $line]]} {
+            error "spicerun: run $name: [string trim $line]"
+        }
+    }
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key number] && [string is double -strict $number]} {
+            dict set values [string tolower $key] $number
+        }
+    }
+    if {[dict size $values] == 0} {
+        error "spicerun: run $name printed no figure"
+    }
+    return $values
+}

@@ -1,0 +1,45 @@
+.subckt acc_cell vc u0 sink park vcm p0 p0b p1 p1b p2 p2b vdd vss
+
+* 40 pf unit array
+* 57.7 um squares give 5.0 pf each with the fringe
+xc1 vc vcm cap_cmim w=57.7u l=57.7u
+xc2 vc vcm cap_cmim w=57.7u l=57.7u
+xc3 vc vcm cap_cmim w=57.7u l=57.7u
+xc4 vc vcm cap_cmim w=57.7u l=57.7u
+xc5 vc vcm cap_cmim w=57.7u l=57.7u
+xc6 vc vcm cap_cmim w=57.7u l=57.7u
+xc7 vc vcm cap_cmim w=57.7u l=57.7u
+xc8 vc vcm cap_cmim w=57.7u l=57.7u
+
+* sw0 from u0, dummy on vc
+* the pmos wells sit on u0, the highest level vc reaches, to avoid the body effect at 1.62 v
+* 8 um keeps sw0 under 500 ohm at vc = 0.51 v, ss_cold
+xm0n vc p0 u0 vss sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 40 um carries sw0 at vc = 1.62 v, ss_cold
+xm0p vc p0b u0 u0 sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* half-size dummies
+xm0nd vc p0b vc vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm0pd vc p0 vc u0 sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+
+* sw1 from vc to sink, dummies on both sides
+* small, to keep channel charge low; under 20 kohm is enough for 12 ua
+xm1n vc p1 sink vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1p vc p1b sink vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* half-size dummies
+xm1nd vc p1b vc vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm1pd vc p1 vc vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1ns sink p1b sink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm1ps sink p1 sink vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* sw2 from sink to park, dummy on sink
+* same size as sw1, so the two steps match
+xm2n sink p2 park vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2p sink p2b park vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* half-size dummy
+xm2nd sink p2b sink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm2pd sink p2 sink vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+cw_vc vc vss 10f
+cw_sink sink vss 5f
+cw_park park vss 5f
+.ends acc_cell

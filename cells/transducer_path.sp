@@ -1,0 +1,80 @@
+.subckt transducer_path ga src sink vcm fast fastb vcasn vcasp vdd vss
+
+* regulated nmos
+* w/l 100 for 0.1 v overdrive at 62 ua at ss_cold; drain sees nearly vdd
+xmr dp ga src vss sg13_hv_nmos w=60u l=0.6u ng=4 as=15.3p ad=10.2p ps=92.04u pd=61.36u
+
+* source resistor, fast part then fine part to vcm
+xr1 src r1 vss rhigh w=1u l=6.3u b=0
+xr2 r1 rm vss rhigh w=1u l=6.3u b=0
+xr3 rm r3 vss rhigh w=1u l=6.3u b=0
+xr4 r3 r4 vss rhigh w=1u l=6.3u b=0
+xr5 r4 r5 vss rhigh w=1u l=6.3u b=0
+xr6 r5 r6 vss rhigh w=1u l=6.3u b=0
+xr7 r6 r7 vss rhigh w=1u l=6.3u b=0
+xr8 r7 r8 vss rhigh w=1u l=6.3u b=0
+* quarter segment sets the fine to fast ratio of 4.12
+xr9 r8 vcm vss rhigh w=1u l=1.575u b=0
+* mode switch at the vcm end; w for about 70 ohm at vgs 2.8 v
+xms rm fast vcm vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
+
+* pmos low-voltage cascode mirror, 1:1
+* w/l 10 keeps dp above 1.75 v at 15 ua per unit at ss_cold
+xmpm1 pa dp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* wide cascode for a small vsg swing over 113:1 of current; l 0.8 um against dibl
+xmpc1 dp vcasp pa vdd sg13_hv_pmos w=64u l=0.8u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
+* matched to xmpm1
+xmpm2 pb dp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* matched to xmpc1
+xmpc2 nin vcasp pb vdd sg13_hv_pmos w=64u l=0.8u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
+
+* fast-mode units, three per side, so the current per unit spans the same 113:1 in both modes
+* three units of xmpm1
+xmpm1x pax dpx vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* three units of xmpc1
+xmpc1x dp vcasp pax vdd sg13_hv_pmos w=192u l=0.8u ng=12 as=38.08p ad=32.64p ps=228.8u pd=196.1u
+* three units of xmpm2
+xmpm2x pbx dpx vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* three units of xmpc2
+xmpc2x nin vcasp pbx vdd sg13_hv_pmos w=192u l=0.8u ng=12 as=38.08p ad=32.64p ps=228.8u pd=196.1u
+* gate switch, only passes a gate voltage
+xmgn dp fast dpx vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gate switch pmos side
+xmgp dp fastb dpx vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds the fast-mode units off in fine mode
+xmgu dpx fast vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* nmos low-voltage cascode mirror, 5:1
+* five units of 4/1; l 1 um for matching
+xmnm1 na nin vss vss sg13_hv_nmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+* five units of 16/1, wide for a small vgs swing; l 1 um against dibl
+xmnc1 nin vcasn na vss sg13_hv_nmos w=80u l=1u ng=5 as=16.32p ad=16.32p ps=98.04u pd=98.04u
+* one unit
+xmnm2 nb nin vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* one unit; drain is sink, up to 1.62 v
+xmnc2 sink vcasn nb vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* fast-mode units, 15 in and 3 out
+* fifteen units of 4/1
+xmnm1x nax ninx vss vss sg13_hv_nmos w=60u l=1u ng=15 as=10.88p ad=10.88p ps=69.44u pd=69.44u
+* fifteen units of 16/1
+xmnc1x nin vcasn nax vss sg13_hv_nmos w=240u l=1u ng=15 as=43.52p ad=43.52p ps=261.4u pd=261.4u
+* three units
+xmnm2x nbx ninx vss vss sg13_hv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* three units
+xmnc2x sink vcasn nbx vss sg13_hv_nmos w=48u l=1u ng=3 as=10.88p ad=10.88p ps=65.36u pd=65.36u
+* gate switch
+xmhn nin fast ninx vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate switch pmos side
+xmhp nin fastb ninx vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holds the fast-mode units off in fine mode
+xmhd ninx fastb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+cw_ga ga vss 5f
+cw_src src vss 5f
+cw_dp dp vss 5f
+cw_dpx dpx vss 3f
+cw_nin nin vss 5f
+cw_ninx ninx vss 3f
+cw_sink sink vss 5f
+.ends transducer_path

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of julmon was reviewed twice before and during the first design work. Each
+finding below is a case that fails under the plan as first written, with the fix as
+built and the run that covers it. Results are schematic figures at tt from the runs
+named in the last column, unless another corner is named. Figures that are not met
+are marked as such and stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run, result
+   * - R1
+     - serious
+     - tt, fine, 10 mV: SW1 with one dummy and a floating sink node leaves about 0.4 fC
+       on vc per pulse, 1.26 mV of offset and -0.96 dB at 10 mV.
+     - SW1 and SW2 switch make-before-break as a steering pair (phase_gen), SW1 has
+       half-size dummies on both sides and SW2 one on the sink side (acc_cell), C is
+       40 pF.
+     - ``make charge`` (charge bench, 10 mV, 100 mV and 1.12 V, every corner), recorded
+       in ``runs/charge.txt``; @CHARGE@
+   * - R2
+     - serious
+     - offset row, 30 samples: the follower's offset reached the code with weight 0.84,
+       1.42 mV of sigma.
+     - vf feeds both the preamp and the transducer (julmon_core), so the follower's
+       offset cancels but for its share through the park.
+     - offset bench, 30 fixed-seed samples, decay asymptote less the comparator's trip
+       point; @OFFSET@
+   * - R3
+     - serious
+     - cmp_noise at 85 C: with only the StrongARM as load the preamp is kT/C limited at
+       80 to 130 uV.
+     - cap_cmim band-limiting loads on the preamp outputs. The planned 0.4 pF a side
+       left the source's share at about 60 uV at ff_hot, so the built loads are about
+       1.1 pF a side (output pole 2.4 MHz at tt).
+     - cmp_noise at every corner with the 10 kohm source in the deck: 31.8 uV at tt
+       (source share 24.3 uV), 22.2 uV at ss_cold, 46.3 uV at ff_hot; met.
+   * - R4
+     - serious
+     - ss_cold, 3.0 V, vc = 1.62 V: body effect needs 2.9 V on the transducer gate and
+       the amplifier rails.
+     - Transducer NMOS sized for at most 0.1 V of overdrive at 62 uA, amplifier output
+       swings to VDD - 0.15 V.
+     - stab_transducer at 10 mV, 100 mV and 1.12 V in both modes; the run fails when the
+       amplifier output comes within 0.1 V of VDD. Headroom 0.64 V at tt, 0.27 V at
+       ss_cold; margin 69.0 deg at tt; met.
+   * - R5
+     - serious
+     - ff_hot, fine, 10 mV: the error budget summed to 0.61 dB and the calibrated error
+       comes in whole steps.
+     - Every error but quantisation is held below 0.2 dB by its allocation (offsets,
+       charge, leakage, ratio flatness, lag).
+     - conv_fine at every corner, err_10mv_db as the worst over quantisation phases
+       (second review, S2); @ERR10@
+   * - R6
+     - serious
+     - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
+     - Precharge in the clk-low half before the first decision (julmon_ctrl), so a code N
+       takes N + 1 periods; SW0 at most 500 ohm.
+     - conv_fast at every corner, tconv_us; @TCONVFAST@
+   * - R7
+     - serious
+     - CI time: about 5,200 clock periods of transistor runs at 1.7 s a period.
+     - One conversion per ngspice run; conv_fine, conv_fast and transfer are command
+       benches over single-conversion runs.
+     - The first whole-converter run took @SPP@ s a clock period (README); CI's time is
+       recorded in the README.
+   * - R8
+     - minor
+     - 0 V input at ss_cold with a positive offset trips near code 822, and under never
+       rises.
+     - Count limits of 640 (fine) and 160 (fast) in julmon_ctrl, with under set.
+     - ``tests/ctrl.test`` (Icarus) runs both limits and an input above U0 (code 0,
+       over); passed. The logic bench around the model is not built yet.
+   * - R9
+     - minor
+     - 3.6 V corner: hv NMOS is rated at 3.3 V only for L of 0.6 um or more, PMOS for
+       0.5 um or more.
+     - Every device whose gate or drain can see VDD keeps those lengths. The only
+       shorter devices (0.45 um) are level_up's input inverter on vddl.
+     - Read in every file of ``cells/``; no device that sees VDD is shorter.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run, result
+   * - S1
+     - serious
+     - A 10 mV conversion followed by a 1.0 V one: the follower slews 3.8 V/us, vf is at
+       most 0.95 V at the first decision, and the converter reads code 0 with over.
+     - Held in the first transistor run (vf at 0.88 V, code 0, over). The follower's tail
+       is now 14 uA with about 2 pF of Miller capacitance, and its output stage 40 uA
+       (``notes/follower-recovery.md``).
+     - Every conv_fine, conv_fast and transfer run starts from vc at 10 mV above vcm, and
+       prints u0_held (vf at the first decision) and over; @RECOVERY@
+   * - S2
+     - serious
+     - ff_hot with a 0.9 mV early trip: error_10mv passes at one quantisation phase
+       (0.24 dB) and fails at another (0.71 dB).
+     - conv_fine finds unrounded counts from the preamp's settled output at the two
+       decisions around each trip, and err_10mv_db is the worst calibrated code error
+       over every quantisation phase (``caldb::worst_phase_db``).
+     - ``tests/caldb.test`` (known answers, both signs); conv_fine prints err_10mv_db,
+       err_10mv_code_db and err_10mv_cont_db; @ERR10@
+   * - S3
+     - serious
+     - ff_hot, fast, U0, parked: the follower's output stage keeps 11 uA of 30 uA and the
+       margin falls from 65 to about 50 deg.
+     - The output stage carries 40 uA, so 21 uA remain with 19 uA parked.
+     - stab_follower, worst of fine and fast, parked and unparked, at 10 mV, 100 mV and
+       1.12 V, with the real transducer, preamp and StrongARM as loads: 83.2 deg at tt,
+       99.9 deg at ss_cold, 70.5 deg at ff_hot (fast, parked, 1.12 V); met.
+   * - S4
+     - serious
+     - The step follows the clk high time: 52% duty lifts the fast step at ff_hot to
+       1.01 dB, 48% moves the 10 mV fast conversion past 60 us.
+     - The clk high time is an interface limit of 249 to 251 ns (the pulse width's
+       share of the +-1% step spread), and its drift after calibration at most 0.3 ns,
+       both in the README.
+     - conv_fast runs at 249, 250 and 251 ns and reports the worst step and time;
+       @DUTY@
+   * - S5
+     - minor
+     - A mode change during a conversion: the next valid code is a fast code read as a
+       fine one.
+     - julmon_ctrl stores the mode of each finished conversion with its code and
+       presents it as code_fast.
+     - ``tests/ctrl.test`` changes the mode inside a conversion and 1 ns before the
+       precharge edge, and checks code_fast against the mode each conversion used;
+       passed. The logic bench around the model is not built yet.

@@ -1,0 +1,27 @@
+package require tcltest 2
+namespace import -force tcltest::*
+
+source [file join [file dirname [file normalize [info script]]] .. benches spicerun.tcl]
+
+test spicerun-values-1 {printed figures are read by name} -body {
+    set log "Circuit: x\nt_pre               =  7.523211e-07\ncode = 1.5300000000e+02\nvexprint = stuff\n"
+    spicerun::values run $log
+} -result {t_pre 7.523211e-07 code 1.5300000000e+02}
+
+test spicerun-values-2 {a log with an error line fails} -body {
+    spicerun::values run "t_pre = 1e-6\nError: measure  t_valid  when(WHEN) : out of interval\n"
+} -returnCodes error -match glob -result {*t_valid*}
+
+test spicerun-values-3 {a step failure fails} -body {
+    spicerun::values run "doAnalyses: TRAN:  Timestep too small; time = 8.8e-05\nt_pre = 1e-6\n"
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test spicerun-values-4 {a failed measure fails} -body {
+    spicerun::values run "t_pre = 1e-6\n meas tran b9 find v(c9) at=7.7e-05 failed!\n"
+} -returnCodes error -match glob -result {*failed*}
+
+test spicerun-values-5 {a log with no figure fails} -body {
+    spicerun::values run "Circuit: x\nNote: nothing\n"
+} -returnCodes error -result {spicerun: run run printed no figure}
+
+cleanupTests

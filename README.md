@@ -1,0 +1,104 @@
+# julmon
+
+julmon is a logarithmic ADC for the receive-power monitor of an optical transceiver, on
+IHP SG13G2. It converts one input, 10 mV to 1.0 V above a 0.5 V common level (vcm), into
+a code that counts steps of constant ratio. A 40 pF capacitor is precharged to U0 =
+1.12 V above vcm and loses a fixed fraction of its voltage on every 2 MHz clock pulse
+through a voltage-to-current transducer, so after N pulses it holds U_N = xi^N U0. The
+comparator stops the count at the first held voltage below the input, and the count
+N = ln(Uin/U0) / ln(xi) is the code. A mode pin selects fine steps (about 0.14 dB) or
+fast steps (about 0.57 dB).
+
+The technique is charge accumulation with impulse feedback, after Z. Mychuda et al.,
+"Logarithmic ADC with Accumulation of Charge and Impulse Feedback – Construction,
+Principle of Operation and Dynamic Properties", Section II and Fig. 1. Here the
+transducer's output is steered onto the capacitor during each pulse and parked on the
+follower's output between pulses, so its current never stops and the sink node never
+floats.
+
+## Block diagram
+
+```
+       u0                                    vin (behind 10 kohm)
+       |                                      |
+       | SW0                                  v inn
+   +---o--------- vc ---> follower ---- vf ---+--> preamp --> strongarm --> sr_latch --> level_down --> cmp
+   |   acc_cell            (x1)          |    |                  ^ clk_cmp
+   |   40 pF to vcm                      |    +--> transducer in
+   |                                     |
+   |   SW1 (pulse)        SW2 (park)     |
+   +---o--------- sink ------o-----------+
+                   ^
+                   +---- transducer sink, k (vf - vcm) / R
+
+   clk, run, pre, fast --> level_up --> phase_gen --> p0 p1 p2, complements, clk_cmp
+```
+
+| cell | function |
+|---|---|
+| acc_cell | 40 pF cap_cmim array on vcm, SW0 from u0, SW1 and SW2 with half-size dummies |
+| follower | PMOS-input two-stage Miller op-amp in unity gain (follower_amp inside) |
+| transducer | regulated NMOS into rhigh segments to vcm, mode switch, cascode mirrors of ratio 1/5 (transducer_amp and transducer_path inside) |
+| preamp | PMOS pair with rhigh loads and cap_cmim band-limiting loads |
+| strongarm | StrongARM latch with PMOS inputs and output inverters |
+| sr_latch | NAND latch that holds the decision through reset |
+| level_up | VDDL to VDD shifter with its own input inverter on vddl |
+| level_down | VDD to VDDL inverter for the decision |
+| phase_gen | make-before-break drive of SW1 and SW2, SW0 drive, clk_cmp |
+| bias | mirrors the 10 uA reference into every bias current and cascode voltage |
+| julmon_core | analog top (cells/julmon_core.sp) |
+| julmon_ctrl | conversion control, rtl/julmon_ctrl.sv |
+
+Analog cells are hand-written SPICE on sg13_hv devices for VDD = 3.0 to 3.6 V and
+-40 to 85 C. The control logic runs on the 1.2 V core supply and is simulated inside
+ngspice through d_cosim with Icarus.
+
+## Interface
+
+| pin | direction | description |
+|---|---|---|
+| vin | in | input, 10 mV to 1.0 V above vcm, from a 10 kohm source |
+| vcm, u0 | in | references, 0.5 V and 1.62 V |
+| ibias | in | 10 uA reference current into the pin |
+| clk | in | 2 MHz clock at VDDL; high time 249 to 251 ns, drift after calibration at most 0.3 ns |
+| rst_n | in | asynchronous reset, active low |
+| mode | in | 1 selects fast steps; taken at the next precharge |
+| code[9:0], code_fast | out | last result and the mode it was converted in |
+| valid | out | high for the precharge half that follows each result |
+| over, under | out | input above U0 (code 0), or count limit reached (640 fine, 160 fast) |
+
+The step is proportional to the pulse width, which is the clk high time, so the clock's
+duty cycle is part of the step's +-1% spread. A conversion that ends with code N takes
+N + 1 clock periods from the start of its precharge to valid.
+
+## Results
+
+@RESULTS@
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | compiles the control logic for d_cosim and checks that it synthesises |
+| `make demo` | converts 100 mV at tt and prints the code and its dB value |
+| `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
+| `make charge` | net charge per pulse on vc at every corner, recorded in runs/charge.txt |
+
+The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus
+libraries, Icarus Verilog, Yosys with read_slang, Tcl 8.6 with tcltest, the IHP SG13G2
+kit under PDK_ROOT, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in signoff/pending with its reason.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, julmon_core.sp as the analog top |
+| rtl/ | julmon_ctrl.sv |
+| benches/ | ngspice decks, the converter runner conv.tcl and the d_cosim wrapper |
+| tools/ | caldb.tcl, calibrated dB error from codes |
+| signoff/ | julmon.toml, the locked julmon.limits.toml, pending |
+| tests/ | tcltest suites and their cases |
+| doc/ | design review |
+| notes/ | one note per design failure, with its cause and fix |
