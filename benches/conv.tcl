@@ -20,8 +20,7 @@ if {![dict exists $benches $bench]} {
 lassign [dict get $benches $bench] mode inputs high_times
 
 set period 500e-9
-set reltol [expr {[info exists env(CONV_RELTOL)] ? $env(CONV_RELTOL) : 1e-3}]
-set first_decision 1.0e-6
+set reltol 2e-4
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
@@ -34,8 +33,8 @@ if {![file exists $vvp]} {
 file delete -force [file join $folder ctrl.vvp]
 file link -symbolic [file join $folder ctrl.vvp] $vvp
 
-proc deck {vin mode high} {
-    global env root limit period reltol
+proc deck {vin mode high reltol} {
+    global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
     set duty [format %.4f [expr {$high / $period}]]
@@ -121,13 +120,15 @@ meas tran flag_under find v(under) at=$&t_read
 meas tran idd_avg avg i(vdd) from=$&t_pre to=$&t_valid
 meas tran iddl_avg avg i(vddl) from=$&t_pre to=$&t_valid
 let code = floor(0.5 + b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6 + 128*b7 + 256*b8 + 512*b9)
-let t_trip = 1.0u + code*500n - 2n
+* decision k is taken at the k-th rising edge after the precharge half
+let t_trip = t_pre + 248n + code*500n
 let t_before = t_trip - 500n
 let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
 meas tran d_trip find preamp_out at=$&t_trip
 meas tran d_before find preamp_out at=$&t_before
 meas tran vc_trip find v(xcore.vc) at=$&t_trip
-meas tran vf_first find v(xcore.vf) at=998n
+let t_first = t_pre + 248n
+meas tran vf_first find v(xcore.vf) at=$&t_first
 print code
 .endc
 .end
@@ -135,9 +136,19 @@ print code
 }
 
 proc convert {vin mode high} {
-    global folder period first_decision
+    global folder period
     set name [format "%s_%gmv_%gns" $mode [expr {$vin * 1000}] [expr {$high * 1e9}]]
-    set values [spicerun::run $folder $name [deck $vin $mode $high]]
+    # A run that stops on "timestep too small" is run once more at half the tolerance;
+    # any other failure, or a second one, ends the bench.
+    global reltol
+    if {[catch {spicerun::run $folder $name [deck $vin $mode $high $reltol]} values]} {
+        if {![string match "*Timestep too small*" $values]} {
+            error $values
+        }
+        puts stderr "conv: $name stopped on a time step; run again at reltol [expr {$reltol / 2}]"
+        append name _retry
+        set values [spicerun::run $folder $name [deck $vin $mode $high [expr {$reltol / 2}]]]
+    }
     foreach key {t_pre t_valid code flag_over flag_under idd_avg iddl_avg d_trip d_before vc_trip vf_first} {
         if {![dict exists $values $key]} {
             error "conv: the run $name printed no $key"

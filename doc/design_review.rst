@@ -146,3 +146,81 @@ Second review
      - ``tests/ctrl.test`` changes the mode inside a conversion and 1 ns before the
        precharge edge, and checks code_fast against the mode each conversion used;
        passed. The logic bench around the model is not built yet.
+
+Findings during the first design
+--------------------------------
+
+These cases came up while the blocks were designed on their own benches and joined
+into the converter. Each is a fault of the plan as written, shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix as built, or the reason for none
+     - test or run, result
+   * - D1
+     - serious
+     - Charge per pulse: the vc-side dummy of SW1 gives up its charge when a pulse
+       starts and takes it back when it ends, so it nets to zero over each cycle. The
+       net error is the part of SW1's own channel charge that splits differently at
+       closing and at opening (``notes/charge-per-pulse.md``).
+     - None yet. The candidates are a smaller SW1, p1 edges far faster or slower than
+       the sink node's time constant, and a trimmed ratio of SW1's NMOS and PMOS.
+     - charge bench: -380, -362 and -336 aC at 10 mV, 100 mV and 1.12 V at tt, up to
+       -487 aC at ff_hot; unmet (budget 20 aC), listed in ``signoff/pending``.
+   * - D2
+     - serious
+     - The follower's offset also reaches vc through the SW1 and SW2 overlap (two of
+       about 0.9 ns a pulse), which the plan's share c = (C_sink/C)/(1 - xi) leaves out.
+     - None needed in the plan's arithmetic: the offset bench measures the converter's
+       own equivalent offset, which holds this path.
+     - offset bench (see R2).
+   * - D3
+     - serious
+     - p0 = pre AND NOT clk overlaps the end of the pulse, because p1 falls about 6 ns
+       after clk while pre rises just after that edge, so u0 would drive the sink.
+     - phase_gen also gates p0 with the last tap of its delay chain, so SW0 closes only
+       after SW1 has opened (p0 high for about 247 ns).
+     - phases bench: p0_glitch 0 at tt, ss_cold and ff_hot.
+   * - D4
+     - minor
+     - level_up's planned ports (in inb) need a complement on vddl from outside.
+     - level_up makes the complement itself with an inverter on vddl; its ports are
+       in out outb vddl vdd vss.
+     - phases bench at every corner: level_up delays 1.1 to 2.4 ns, pulse width within
+       0.5 ns of the clk high time.
+   * - D5
+     - serious
+     - One vcasp and one vcasn cannot serve the transducer's 466:1 current range from
+       133 nA (fine, 10 mV) to 62 uA (fast, U0).
+     - The mirrors switch extra units in fast mode (3 + 3 PMOS, 15 input and 3 output
+       NMOS), so each mode spans 113:1 a unit with the ratio unchanged. The transducer's
+       ports gain vcasn and vcasp.
+     - transducer_dc: step 0.1393 dB fine and 0.5724 dB fast at tt, both inside their
+       windows.
+   * - D6
+     - serious
+     - Sink ratio flatness and lag: the NMOS mirror's cascode DIBL moves the ratio by
+       0.4% over the range, and 127 nA cannot charge the mirror nodes in 0.15 us.
+     - None yet; a longer mirror length or another mirror scheme is needed.
+     - transducer_dc: flatness 0.43% (budget 0.2%), lag 0.27 us (budget 0.15 us) at tt;
+       unmet, listed in ``signoff/pending``.
+   * - D7
+     - minor
+     - The loops of the follower and the transducer close inside their cells, where a
+       loop-gain probe cannot go.
+     - The amplifiers are cells of their own (follower_amp, transducer_amp,
+       transducer_path) and the stability benches open the loops with a Tian probe.
+     - stab_follower and stab_transducer at every corner.
+   * - D8
+     - serious
+     - The preamp's output level follows rhigh from 1.1 V (ss_cold) to 0.5 V (ff_hot),
+       where an NMOS-input StrongARM decides in 31 ns; a 0.4 pF band-limiting load
+       leaves the source noise near 60 uV at ff_hot.
+     - PMOS-input StrongARM with output inverters; about 1.1 pF a side on the preamp.
+     - cmp_func at every corner: correct decisions at +-0.3 mV at 0.51 V and 1.62 V,
+       1.7 to 2.1 ns; cmp_noise met (R3).

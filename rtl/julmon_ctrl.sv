@@ -19,6 +19,7 @@ module julmon_ctrl (
     localparam logic [9:0] LIMIT_FAST = 10'd160;
 
     logic       mode_meta, mode_sync;
+    logic [1:0] wake;
     logic       started;
     logic [9:0] count;
     logic       pre_set, pre_clear;
@@ -35,6 +36,10 @@ module julmon_ctrl (
         end
     end
 
+    // The first precharge waits two falling edges after reset, so that the mode pin has
+    // passed its synchroniser and the first conversion runs in the mode asked for.
+    assign started = wake == 2'd3;
+
     // Decisions are read at the falling edge, half a period after the comparator latched them.
     // A trip, or the count limit, ends the conversion and starts the precharge half at once.
     logic [9:0] limit;
@@ -44,7 +49,7 @@ module julmon_ctrl (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            started   <= 1'b0;
+            wake      <= '0;
             count     <= '0;
             pre_set   <= 1'b0;
             fast      <= 1'b0;
@@ -54,10 +59,12 @@ module julmon_ctrl (
             over      <= 1'b0;
             under     <= 1'b0;
         end else if (!started) begin
-            started <= 1'b1;
-            pre_set <= ~pre_set;
-            fast    <= mode_sync;
-            count   <= '0;
+            wake <= wake + 2'd1;
+            if (wake == 2'd2) begin
+                pre_set <= ~pre_set;
+                fast    <= mode_sync;
+                count   <= '0;
+            end
         end else if (finish) begin
             code      <= cmp ? count : limit;
             code_fast <= fast;

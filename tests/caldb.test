@@ -132,8 +132,13 @@ test caldb-count-2 {an over-range code has no decision before it} -body {
     caldb::unrounded_count 0 0 -0.5
 } -result 0.0
 
-test caldb-count-3 {outputs of one sign or garbled ones fail} -body {
-    list [catch {caldb::unrounded_count 20 0.002 0.001}] [catch {caldb::unrounded_count 20 x -0.001}]
-} -result {1 1}
+test caldb-count-3 {a crossing just before the decision ahead of the trip is extrapolated} -body {
+    caldb::unrounded_count 180 -0.0003 -0.0023
+} -result 178.85
+
+test caldb-count-4 {flat, far or garbled outputs fail} -body {
+    list [catch {caldb::unrounded_count 20 0.001 0.001}] [catch {caldb::unrounded_count 20 0.002 0.0019}] \
+        [catch {caldb::unrounded_count 20 x -0.001}]
+} -result {1 1 1}
 
 cleanupTests

@@ -88,8 +88,9 @@ proc caldb::worst_phase_db {records vin {phases 1000}} {
 }
 
 # Unrounded count of a conversion that tripped at decision code: the preamp's settled
-# output was d_before at the decision before and d_trip at the trip, of opposite signs,
-# and the count is where its straight line crosses zero.
+# output was d_before at the decision before and d_trip at the trip, and the count is
+# where its straight line crosses zero. The latch's own offset can put that crossing
+# just outside the two decisions, so up to one step either side is accepted.
 proc caldb::unrounded_count {code d_before d_trip} {
     foreach value [list $code $d_before $d_trip] {
         if {![string is double -strict $value]} {
@@ -99,10 +100,14 @@ proc caldb::unrounded_count {code d_before d_trip} {
     if {$code < 1} {
         return [expr {double($code)}]
     }
-    if {$d_before == $d_trip || ($d_before > 0) == ($d_trip > 0)} {
-        error "caldb: preamp outputs $d_before and $d_trip do not cross zero around code $code"
+    if {$d_before == $d_trip} {
+        error "caldb: preamp outputs at code $code do not move"
     }
-    return [expr {$code - 1 + $d_before / ($d_before - $d_trip)}]
+    set fraction [expr {$d_before / ($d_before - $d_trip)}]
+    if {$fraction < -1.0 || $fraction > 2.0} {
+        error "caldb: preamp outputs $d_before and $d_trip put the crossing [format %.2f $fraction] steps from code [expr {$code - 1}]"
+    }
+    return [expr {$code - 1 + $fraction}]
 }
 
 # Worst distance of a count from the least-squares line count = a + b log10(vin),

@@ -4,7 +4,7 @@ module ctrl_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
-    logic       mode = 1'b0;
+    logic       mode = 1'b1;
     logic       cmp = 1'b0;
     logic       pre, run, fast, code_fast, valid, over, under;
     logic [9:0] code;
@@ -62,6 +62,12 @@ module ctrl_tb;
         repeat (3) @(negedge clk);
         #100 rst_n = 1'b1;
         #1 check(!$isunknown({pre, run, fast, code, code_fast, valid, over, under}), "unknown output after reset");
+
+        // the first conversion runs in the mode held through reset
+        @(posedge valid);
+        check(code_fast == 1'b1, "the first conversion after reset ignored the mode pin");
+        mode = 1'b0;
+        @(posedge valid);
 
         for (int i = 0; i < 5; i++) begin
             @(posedge valid);

@@ -2,4 +2,6 @@
 
 A 100 mV conversion had run for 16 minutes without finishing. ngspice prints "Reducing trtol to 1 for xspice 'A' devices" whenever the deck holds XSPICE code models, and the logic's d_cosim and its bridges are such models. With trtol at 1 the truncation-error limit is seven times tighter than usual on every analog node, and the run took about 1,100 time points and 6.5 s a clock period at tt.
 
-The converter decks now set xtrtol=7, which restores the usual trtol, and run at reltol=1e-3 (conv_fine, conv_fast, transfer). The offset bench, which resolves steps of a few microvolts, keeps reltol=1e-5.
+The converter decks now set xtrtol=7, which restores the usual trtol.
+
+At reltol 1e-3 the runs then stopped with "timestep too small" about 1 ns after some rising clock edges (34 us into a 100 mV conversion at tt, 104 us at ss_cold), with or without an analog clock into the logic, a larger itl4, a smaller maximum step or a larger gmin. The same conversions ran through at reltol 2e-4, so the converter runs use 2e-4 and run a conversion once more at 1e-4 if it still stops on a time step. The logic now takes a digital clock from d_osc, which also drives the analog clk pin through a dac_bridge with 2 ns edges.
