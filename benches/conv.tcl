@@ -57,8 +57,7 @@ vsig sig 0 $level
 rsrc sig vin 10k
 
 * clock made digital and driven onto clk with 2 ns edges; the logic takes the digital
-* clock, because an analog clock through adc_bridge stopped runs with "timestep too small"
-* at rising edges
+* clock directly, so no bridge threshold moves its edges
 vosc_control osc_control 0 1
 aosc osc_control d_clk clock
 .model clock d_osc cntl_array=[0 2] freq_array=[2e6 2e6] duty_cycle=$duty init_phase=180
@@ -188,6 +187,15 @@ foreach high $high_times {
 
 proc field {high vin key} {
     dict get $::results $high $vin $key
+}
+
+# every input lies below U0, so an over-range reading is a failed conversion
+foreach high $high_times {
+    foreach vin $inputs {
+        if {[field $high $vin over]} {
+            error "conv: the [format %g [expr {$vin * 1000}]] mV conversion at [format %g [expr {$high * 1e9}]] ns read over range"
+        }
+    }
 }
 
 proc records {key} {

@@ -10,8 +10,9 @@ cref ibias 0 1p
 * precharge levels of the two decay windows, 30 mV and 10 mV above vcm
 vu0 u0 0 pwl(0 0.53 3.5u 0.53 3.502u 0.51)
 
-* input below the decay, then ramped across it by 0.1 mV a period
-vsig sig 0 pwl(0 0.505 6.5u 0.5062 36.5u 0.5122)
+* input below the decay, then ramped by 0.2 mV a period across +-10 mV around vf, which
+* the follower's offset moves by several mV under mismatch
+vsig sig 0 pwl(0 0.499 6.5u 0.499 56.5u 0.519)
 rsrc sig vin 10k
 
 * clock and control pins from the bench, with real edges; no logic acts here
@@ -29,7 +30,7 @@ xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 
 .control
 save v(vddl) v(xcore.vf) v(vcm) v(vin) v(cmp)
-tran 10n 36.5u 0 10n uic
+tran 10n 56.5u 0 10n uic
 
 * four steps in each window, the first from 30 mV and the second from 10 mV
 let level = v(xcore.vf) - v(vcm)

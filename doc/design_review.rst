@@ -26,8 +26,9 @@ First review
      - SW1 and SW2 switch make-before-break as a steering pair (phase_gen), SW1 has
        half-size dummies on both sides and SW2 one on the sink side (acc_cell), C is
        40 pF.
-     - ``make charge`` (charge bench, 10 mV, 100 mV and 1.12 V, every corner), recorded
-       in ``runs/charge.txt``; @CHARGE@
+     - charge bench at 10 mV, 100 mV and 1.12 V (``make charge`` runs it at every
+       corner): -380, -362 and -336 aC at tt, -290 to -208 aC at ss_cold, -487 to
+       -467 aC at ff_hot; unmet (20 aC), see D1.
    * - R2
      - serious
      - offset row, 30 samples: the follower's offset reached the code with weight 0.84,

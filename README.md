@@ -73,7 +73,40 @@ N + 1 clock periods from the start of its precharge to valid.
 
 ## Results
 
-@RESULTS@
+Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted.
+Each comes from the bench named, run with `signoff sim signoff/julmon.toml BENCH --corner
+CORNER` on the cells of this tree (conv_fast at tt ran at reltol 1e-3 before the converter
+runs moved to 2e-4). The whole sign-off run in CI repeats them; its table is in
+build/signoff/julmon/spec/table.md. Unmet rows stand in signoff/pending.
+
+| row | limit | tt | ss_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|
+| function_typ, fit error of seven codes | at most 1.0 dB | @FIT@ | | | transfer | @FITSTATUS@ |
+| function, decade ratio | 0.9 to 1.1 | 1.055 | @SSDEC@ | 1.023 | conv_fine | @DECSTATUS@ |
+| error_10mv, worst phase | +-0.5 dB | -1.10 | @SSERR@ | -0.94 | conv_fine | unmet |
+| step_fine | at most 0.25 dB | 0.134 | @SSSTEP@ | 0.230 | conv_fine | met |
+| step_fast | at most 1.0 dB | 0.571 | fails: 1.0 V reads over | 0.976 | conv_fast | unmet at ss_cold |
+| tconv_fine | at most 250 us | 153.5 | @SSTCONV@ | 90.0 | conv_fine | @TCONVSTATUS@ |
+| tconv_fast | at most 60 us | 36.5 | fails: 1.0 V reads over (10 mV: 58.5) | 22.0 | conv_fast | unmet at ss_cold |
+| cmp_noise | at most 60 uV | 31.8 | 22.2 | 46.3 | cmp_noise | met |
+| offset, sigma of 30 samples | at most 1.2 mV | 2.83 (24 samples) | | | offset | unmet |
+| pm_follower | at least 60 deg | 83.2 | 99.9 | 70.5 | stab_follower | met |
+| pm_transducer | at least 60 deg | 69.0 | 73.8 | 64.1 | stab_transducer | met |
+| idd_fine | at most 250 uA | 169.4 | | | conv_fine | met |
+| model_agree, model_mismatch | | | | | model, model_mc | not built |
+| logic and flow rows | | | | | logic, flow | not built |
+
+The offset figure came from a run whose input ramp was too narrow for 6 of the 30
+samples; the ramp is now wider, and the sign-off run gives the figure of all 30. With no
+mismatch the converter's equivalent offset is -1.21 mV at tt, mostly the net charge that
+SW1 leaves on vc every pulse (doc/design_review.rst, D1), and it is what moves the 10 mV
+reading by about 1 dB.
+
+A converter run at reltol 2e-4 takes about 2.4 s a clock period at tt with eight runs
+sharing the machine, so the 10 mV fine conversion at tt takes about 12 minutes and the
+whole of conv_fine at ss_cold about half an hour. The first whole-converter run, before
+the time-step fix in notes/xspice-time-step.md, took 6.5 s a clock period. CI's total time
+is @CITIME@.
 
 ## Use
 
@@ -82,7 +115,7 @@ N + 1 clock periods from the start of its precharge to valid.
 | `make` | compiles the control logic for d_cosim and checks that it synthesises |
 | `make demo` | converts 100 mV at tt and prints the code and its dB value |
 | `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
-| `make charge` | net charge per pulse on vc at every corner, recorded in runs/charge.txt |
+| `make charge` | net charge per pulse on vc at every corner (about 16 minutes a corner), written to runs/charge.txt |
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus
 libraries, Icarus Verilog, Yosys with read_slang, Tcl 8.6 with tcltest, the IHP SG13G2
