@@ -107,9 +107,10 @@ Second review
      - serious
      - A 10 mV conversion followed by a 1.0 V one: the follower slews 3.8 V/us, vf is at
        most 0.95 V at the first decision, and the converter reads code 0 with over.
-     - Held in the first transistor run (vf at 0.88 V, code 0, over). The follower's tail
-       is now 14 uA with about 2 pF of Miller capacitance, and its output stage 40 uA
-       (``notes/follower-recovery.md``).
+     - Held in the first transistor run (vf at 0.88 V, code 0, over), and in fast mode at
+       ss_cold after a first fix, where the saturated preamp had not swung back. The
+       follower's tail is now 20 uA with about 2 pF of Miller capacitance, and its output
+       stage 50 uA (``notes/follower-recovery.md``).
      - Every conv_fine, conv_fast and transfer run starts from vc at 10 mV above vcm, and
        prints u0_held (vf at the first decision) and over; @RECOVERY@
    * - S2
@@ -125,10 +126,10 @@ Second review
      - serious
      - ff_hot, fast, U0, parked: the follower's output stage keeps 11 uA of 30 uA and the
        margin falls from 65 to about 50 deg.
-     - The output stage carries 40 uA, so 21 uA remain with 19 uA parked.
+     - The output stage carries 50 uA, so 31 uA remain with 19 uA parked.
      - stab_follower, worst of fine and fast, parked and unparked, at 10 mV, 100 mV and
-       1.12 V, with the real transducer, preamp and StrongARM as loads: 83.2 deg at tt,
-       99.9 deg at ss_cold, 70.5 deg at ff_hot (fast, parked, 1.12 V); met.
+       1.12 V, with the real transducer, preamp and StrongARM as loads: 86.1 deg at tt,
+       106.5 deg at ss_cold, 71.6 deg at ff_hot (fast, parked, 1.12 V); met.
    * - S4
      - serious
      - The step follows the clk high time: 52% duty lifts the fast step at ff_hot to
