@@ -36,7 +36,9 @@ First review
      - vf feeds both the preamp and the transducer (julmon_core), so the follower's
        offset cancels but for its share through the park.
      - offset bench, 30 fixed-seed samples, decay asymptote less the comparator's trip
-       point; @OFFSET@
+       point: sigma 3.62 mV and mean -1.19 mV at tt, of which the comparator's trip
+       point has 0.67 mV; unmet (limit 1.2 mV). The transducer's zero and the
+       follower's share through the park and the overlap (D2) dominate.
    * - R3
      - serious
      - cmp_noise at 85 C: with only the StrongARM as load the preamp is kT/C limited at
@@ -62,20 +64,22 @@ First review
      - Every error but quantisation is held below 0.2 dB by its allocation (offsets,
        charge, leakage, ratio flatness, lag).
      - conv_fine at every corner, err_10mv_db as the worst over quantisation phases
-       (second review, S2); @ERR10@
+       (second review, S2): -1.10 dB at tt, -1.64 dB at ss_cold,
+       -0.70 dB at ff_hot; unmet, listed in ``signoff/pending``.
    * - R6
      - serious
      - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
      - Precharge in the clk-low half before the first decision (julmon_ctrl), so a code N
        takes N + 1 periods; SW0 at most 500 ohm.
-     - conv_fast at every corner, tconv_us; @TCONVFAST@
+     - conv_fast at every corner, tconv_us, worst of 249 to 251 ns: 37.0 us at
+       tt, 58.5 us at ss_cold, 22.0 us at ff_hot; met.
    * - R7
      - serious
      - CI time: about 5,200 clock periods of transistor runs at 1.7 s a period.
      - One conversion per ngspice run; conv_fine, conv_fast and transfer are command
        benches over single-conversion runs.
-     - The first whole-converter run took @SPP@ s a clock period (README); CI's time is
-       recorded in the README.
+     - The first whole-converter run took 6.5 s a clock period, and 2.4 s after the
+       time-step fix (``notes/xspice-time-step.md``); CI's time is in the README.
    * - R8
      - minor
      - 0 V input at ss_cold with a positive offset trips near code 822, and under never
@@ -112,7 +116,9 @@ Second review
        follower's tail is now 20 uA with about 2 pF of Miller capacitance, and its output
        stage 50 uA (``notes/follower-recovery.md``).
      - Every conv_fine, conv_fast and transfer run starts from vc at 10 mV above vcm, and
-       prints u0_held (vf at the first decision) and over; @RECOVERY@
+       prints u0_held (vf at the first decision) and over, and fails on an over-range
+       reading: vf within 2 mV of U0 and no over at every corner (1120.3 mV at tt
+       fine, 1118.8 mV at ss_cold fast); met.
    * - S2
      - serious
      - ff_hot with a 0.9 mV early trip: error_10mv passes at one quantisation phase
@@ -121,7 +127,8 @@ Second review
        decisions around each trip, and err_10mv_db is the worst calibrated code error
        over every quantisation phase (``caldb::worst_phase_db``).
      - ``tests/caldb.test`` (known answers, both signs); conv_fine prints err_10mv_db,
-       err_10mv_code_db and err_10mv_cont_db; @ERR10@
+       err_10mv_code_db and err_10mv_cont_db; at tt the worst phase reads -1.10 dB
+       against -0.97 dB at the phase that ran; unmet (see R5).
    * - S3
      - serious
      - ff_hot, fast, U0, parked: the follower's output stage keeps 11 uA of 30 uA and the
@@ -138,7 +145,8 @@ Second review
        share of the +-1% step spread), and its drift after calibration at most 0.3 ns,
        both in the README.
      - conv_fast runs at 249, 250 and 251 ns and reports the worst step and time;
-       @DUTY@
+       0.563, 0.571 and 0.571 dB at tt for 249, 250 and 251 ns, worst 0.976 dB at
+       ff_hot and 58.5 us at ss_cold; met.
    * - S5
      - minor
      - A mode change during a conversion: the next valid code is a fast code read as a

@@ -74,39 +74,36 @@ N + 1 clock periods from the start of its precharge to valid.
 ## Results
 
 Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted.
-Each comes from the bench named, run with `signoff sim signoff/julmon.toml BENCH --corner
-CORNER` on the cells of this tree (conv_fast at tt ran at reltol 1e-3 before the converter
-runs moved to 2e-4). The whole sign-off run in CI repeats them; its table is in
-build/signoff/julmon/spec/table.md. Unmet rows stand in signoff/pending.
+Each comes from the bench named in the sign-off run of this tree (`make test`), whose
+full table is written to build/signoff/julmon/spec/table.md. Unmet rows stand in
+signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
 | function_typ, fit error of seven codes | at most 1.0 dB | @FIT@ | | | transfer | @FITSTATUS@ |
-| function, decade ratio | 0.9 to 1.1 | 1.055 | @SSDEC@ | 1.023 | conv_fine | @DECSTATUS@ |
-| error_10mv, worst phase | +-0.5 dB | -1.10 | @SSERR@ | -0.94 | conv_fine | unmet |
-| step_fine | at most 0.25 dB | 0.134 | @SSSTEP@ | 0.230 | conv_fine | met |
-| step_fast | at most 1.0 dB | 0.571 | fails: 1.0 V reads over | 0.976 | conv_fast | unmet at ss_cold |
-| tconv_fine | at most 250 us | 153.5 | @SSTCONV@ | 90.0 | conv_fine | @TCONVSTATUS@ |
-| tconv_fast | at most 60 us | 36.5 | fails: 1.0 V reads over (10 mV: 58.5) | 22.0 | conv_fast | unmet at ss_cold |
+| function, decade ratio | 0.9 to 1.1 | 1.048 | 1.082 | 1.035 | conv_fine | met |
+| error_10mv, worst phase | +-0.5 dB | -1.10 | -1.64 | -0.70 | conv_fine | unmet |
+| step_fine | at most 0.25 dB | 0.135 | 0.083 | 0.229 | conv_fine | met |
+| step_fast, worst of 249 to 251 ns | at most 1.0 dB | 0.571 | 0.357 | 0.976 | conv_fast | met |
+| tconv_fine | at most 250 us | 153.0 | 248.0 | 90.5 | conv_fine | met |
+| tconv_fast, worst of 249 to 251 ns | at most 60 us | 37.0 | 58.5 | 22.0 | conv_fast | met |
 | cmp_noise | at most 60 uV | 31.8 | 22.2 | 46.3 | cmp_noise | met |
-| offset, sigma of 30 samples | at most 1.2 mV | 2.83 (24 samples) | | | offset | unmet |
-| pm_follower | at least 60 deg | 83.2 | 99.9 | 70.5 | stab_follower | met |
+| offset, sigma of 30 samples | at most 1.2 mV | 3.62 | | | offset | unmet |
+| pm_follower | at least 60 deg | 86.1 | 106.5 | 71.6 | stab_follower | met |
 | pm_transducer | at least 60 deg | 69.0 | 73.8 | 64.1 | stab_transducer | met |
-| idd_fine | at most 250 uA | 169.4 | | | conv_fine | met |
+| idd_fine | at most 250 uA | 185.4 | | | conv_fine | met |
 | model_agree, model_mismatch | | | | | model, model_mc | not built |
 | logic and flow rows | | | | | logic, flow | not built |
 
-The offset figure came from a run whose input ramp was too narrow for 6 of the 30
-samples; the ramp is now wider, and the sign-off run gives the figure of all 30. With no
-mismatch the converter's equivalent offset is -1.21 mV at tt, mostly the net charge that
-SW1 leaves on vc every pulse (doc/design_review.rst, D1), and it is what moves the 10 mV
-reading by about 1 dB.
+The converter's equivalent offset averages -1.19 mV over the 30 offset samples at tt,
+mostly the net charge that SW1 leaves on vc every pulse
+(doc/design_review.rst, D1). It is what moves the 10 mV reading by about 1 dB.
 
 A converter run at reltol 2e-4 takes about 2.4 s a clock period at tt with eight runs
-sharing the machine, so the 10 mV fine conversion at tt takes about 12 minutes and the
-whole of conv_fine at ss_cold about half an hour. The first whole-converter run, before
-the time-step fix in notes/xspice-time-step.md, took 6.5 s a clock period. CI's total time
-is @CITIME@.
+sharing the machine, so the 10 mV fine conversion at tt takes about 12 minutes and
+conv_fine at ss_cold about half an hour. The first whole-converter run, before the
+time-step fix in notes/xspice-time-step.md, took 6.5 s a clock period. CI's whole run
+took @CITIME@ on eight cores.
 
 ## Use
 
