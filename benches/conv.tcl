@@ -156,6 +156,10 @@ proc convert {vin mode high} {
     dict with values {}
     set code [expr {int(round($code))}]
 
+    if {$flag_under > 0.5} {
+        error "conv: run $name reached the count limit (code $code, under)"
+    }
+
     # the code must agree with the time valid took
     set periods [expr {($t_valid - $t_pre) / $period}]
     if {abs($periods - ($code + 1)) > 0.05} {
