@@ -1,4 +1,5 @@
 stab_follower: loop gain of the follower with its real loads, Tian double injection
+.include ../cells/transducer.sp
 .param vin=1.62 fm=0 park=1
 vddb vddb 0 {vdd}
 vddf vddf 0 {vdd}

@@ -1,4 +1,6 @@
 transducer_dc: sink transconductance, flatness, headroom and lag of the transducer
+.include ../cells/transducer.sp
+.include ../cells/follower.sp
 .param vin=1.62 fm=0
 vddb vddb 0 {vdd}
 vddt vddt 0 {vdd}

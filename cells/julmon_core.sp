@@ -1,3 +1,6 @@
+.include follower.sp
+.include transducer.sp
+
 .subckt julmon_core vin vcm u0 ibias clk run pre fast cmp vdd vddl vss
 
 * control lines up to vdd
