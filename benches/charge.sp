@@ -1,78 +1,137 @@
 charge: net charge per pulse on the accumulation capacitor
 
-.param ustart=0.51 ufinal=0.51
+.param level=0.51 isink=26n inject=0
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vvcm vcm 0 0.5
+vu0 u0 0 1.62
+vlevel ref 0 {level}
+iref vdd ibias 10u
+cref ibias 0 1p
 
-* u0 steps while sw0 is open, so the precharge half starts from ustart
-vu0 u0 0 pwl(0 {ustart} 200n {ustart} 210n {ufinal})
+* bias for the steering gate level; the other outputs into fixed levels
+xbias ibias ib_vf ib_vct ib_pre vcasn vcasp vdd 0 bias
+vlvf ib_vf 0 2
+vlvct ib_vct 0 2
+vlpre ib_pre 0 2
 
-* control lines at core levels, 2 ns edges
-* the precharge half runs from 350 to 600 ns; the operating point with sw0 closed does not converge,
-* so vc starts from an initial condition instead
+* pulses from 100 ns on, every 500 ns, with sw0 open throughout
 vclk clkl 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
-vpre prel 0 pwl(0 0 353n 0 355n {vddl} 603n {vddl} 605n 0)
-vrun runl 0 pwl(0 0 603n 0 605n {vddl})
+vrun runl 0 {vddl}
+vpre prel 0 0
 
 xlclk clkl clk clkb vddl vdd 0 level_up
 xlpre prel pre preb vddl vdd 0 level_up
 xlrun runl run runb vddl vdd 0 level_up
 
-xpg clk run pre p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
+xpg clk run pre vcasp p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
+* strongarm clock input
 ccmp clk_cmp 0 50f
+* wiring between the blocks
+cw_p0 p0 0 10f
+cw_p0b p0b 0 10f
+cw_p1 p1 0 10f
+cw_p1b p1b 0 10f
+cw_p2 p2 0 10f
+cw_p2b p2b 0 10f
 
-xacc vc u0 sink park vcm p0 p0b p1 p1b p2 p2b vdd 0 acc_cell
+xacc vc u0 sink park vcm p0 p0b p1 p1b p2 p2b 0 acc_cell
 
-* transducer output with no current, and the follower behind its output impedance
-csink sink 0 0.3p
-vpark parkin 0 {ufinal}
+* follower output, following vc
+epark parkin 0 vc 0 1
 rpark parkin park 1k
+cw_park park 0 25f
 
-* 1e-5 reads the per-pulse step as 1e-6 does within 0.01 uV, where 1e-4 reads it 5% short.
-* vc is measured against u0 because a measure keeps only seven digits
+* nmos mirror output as in fine mode: one unit from a bench reference, three fast-mode
+* units off; vmirror reads the current that the pair steers
+isrc vdd nin {isink}
+xmi nin nin 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+cnin nin 0 1p
+xmo sink nin mirror 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vmirror mirror 0 0
+xmx sink 0 0 0 sg13_hv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+cw_sink sink 0 15f
+
+* capacitance check, 10 fC onto vc at 40 ns, before the first pulse
+ccal vc calin 10f
+vcal calin 0 pwl(0 0 40n 0 41n 1)
+
+* known charge for the method check, inject*10 fF onto vc in the pause after every pulse
+cinj vc injin 10f
+vinj injin 0 pwl(0 0 450n 0 451n {inject} 950n {inject} 951n {2*inject}
++ 1450n {2*inject} 1451n {3*inject} 1950n {3*inject} 1951n {4*inject})
+
+.ic v(vc)={level}
 .option reltol=1e-5 chgtol=1e-19
-.ic v(vc)={ustart}
-.tran 1n 11.1u
+.tran 1n 2100n
 
 .control
 set num_threads=1
-save v(vc) v(u0) v(p0)
+save v(vc) v(ref) i(vmirror)
 
-* vcm + 10 mV and vcm + 100 mV, precharged from their own level
-run
-let dvc = v(vc) - v(u0)
-meas tran va find dvc at=1000n
-meas tran vb find dvc at=11000n
-let q = 40e-12*(vb - va)/20*1e18
-set q10 = "$&q"
+* Each level runs at three sink currents a factor of 2 apart, with the mirror current that
+* the pair steered read back, and the charge per pulse is fitted by a parabola through the
+* three and taken at zero current. The pulse charge I*t_p and the slight growth of t_p with
+* the current drop out, and what stays is the charge that does not scale with the current.
+* The two lower levels step up from their own current, because below about 50 nA sink
+* settles too slowly to repeat from pulse to pulse within the run.
+let levels = vector(3)
+let levels[0] = 0.51
+let levels[1] = 0.6
+let levels[2] = 1.62
+let currents = vector(3)
+let currents[0] = 26e-9
+let currents[1] = 260e-9
+let currents[2] = 2.9e-6
+let factors = vector(3)
+let factors[0] = 2
+let factors[1] = 2
+let factors[2] = 0.5
+let result = vector(4)
 
-alterparam ustart=0.6
-alterparam ufinal=0.6
-reset
-run
-let dvc = v(vc) - v(u0)
-meas tran va find dvc at=1000n
-meas tran vb find dvc at=11000n
-let q = 40e-12*(vb - va)/20*1e18
-set q100 = "$&q"
+* three levels, then 100 mV again with 50 aC injected per pulse
+let k = 0
+while k < 4
+  let j = k
+  if k = 3
+    let j = 1
+    alterparam inject=5m
+  end
+  let lv = levels[j]
+  alterparam level = $&lv
+  let q = vector(3)
+  let amps = vector(3)
+  let m = 0
+  while m < 3
+    let amp = currents[j]*factors[j]^m
+    alterparam isink = $&amp
+    reset
+    run
+    let dvc = v(vc) - v(ref)
+    meas tran v30 find dvc at=30n
+    meas tran v80 find dvc at=80n
+    meas tran va find dvc at=1090n
+    meas tran vb find dvc at=2090n
+    meas tran imean avg i(vmirror) from=1090n to=2090n
+    let cap = 10e-15/(v80 - v30)
+    let q[m] = cap*(vb - va)/2
+    let amps[m] = imean
+    let m = m + 1
+  end
+  let w0 = amps[1]*amps[2]/((amps[0] - amps[1])*(amps[0] - amps[2]))
+  let w1 = amps[0]*amps[2]/((amps[1] - amps[0])*(amps[1] - amps[2]))
+  let w2 = amps[0]*amps[1]/((amps[2] - amps[0])*(amps[2] - amps[1]))
+  let result[k] = 1e18*(w0*q[0] + w1*q[1] + w2*q[2])
+  let k = k + 1
+end
 
-* vcm + 1.12 V, precharged from vcm + 10 mV; settling is read just before the clk edge
-alterparam ustart=0.51
-alterparam ufinal=1.62
-reset
-run
-let dvc = v(vc) - v(u0)
-meas tran vend find dvc at=600n
-meas tran va find dvc at=1000n
-meas tran vb find dvc at=11000n
-let q = 40e-12*(vb - va)/20*1e18
-let settle_uv = vend*1e6
-let pedestal_uv = va*1e6
-echo "q_10mv_ac = $q10"
-echo "q_100mv_ac = $q100"
-echo "q_1v12_ac = $&q"
-print settle_uv pedestal_uv
+* the method check must read back 50 aC
+let q_10mv_ac = result[0]
+let q_100mv_ac = result[1]
+let q_1v12_ac = result[2]
+let q_check_ac = result[3] - result[1]
+let cap_pf = cap*1e12
+print q_10mv_ac q_100mv_ac q_1v12_ac q_check_ac cap_pf
 .endc
 .end

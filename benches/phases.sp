@@ -4,75 +4,105 @@ vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 vvcm vcm 0 0.5
 vu0 u0 0 1.62
-vpark parkin 0 1.62
+vpark parkin 0 1.0
+iref vdd ibias 10u
+cref ibias 0 1p
 
-* control lines at core levels, 2 ns edges
-* pre spans the precharge half from 350 to 600 ns; run rises with the fall of pre
+* bias for the steering gate level; the other outputs into fixed levels
+xbias ibias ib_vf ib_vct ib_pre vcasn vcasp vdd 0 bias
+vlvf ib_vf 0 2
+vlvct ib_vct 0 2
+vlpre ib_pre 0 2
+
+* control lines as the logic drives them, clk with 2 ns edges and pre and run with 0.5 ns
+* edges on the same clock edges: pre rises at the falling edge that ends the last pulse of
+* a conversion, run falls there, and both turn back at the next rising edge
+* clk rises at 100 ns and every 500 ns after; conversions of three pulses from 600 and 2100 ns
 vclk clkl 0 pulse(0 {vddl} 100n 2n 2n 248n 500n)
-vpre prel 0 pwl(0 0 353n 0 355n {vddl} 603n {vddl} 605n 0)
-vrun runl 0 pwl(0 0 603n 0 605n {vddl})
-vfast fastl 0 0
+vpre prel 0 pwl(0 0 350n 0 350.5n {vddl} 600n {vddl} 600.5n 0
++ 1850n 0 1850.5n {vddl} 2100n {vddl} 2100.5n 0)
+vrun runl 0 pwl(0 0 600n 0 600.5n {vddl} 1850n {vddl} 1850.5n 0 2100n 0 2100.5n {vddl})
 
 xlclk clkl clk clkb vddl vdd 0 level_up
 xlpre prel pre preb vddl vdd 0 level_up
 xlrun runl run runb vddl vdd 0 level_up
-xlfast fastl fast fastb vddl vdd 0 level_up
 
-* mode switch gates of the transducer
-cfast fast 0 10f
-cfastb fastb 0 10f
-
-xpg clk run pre p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
+xpg clk run pre vcasp p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
 * strongarm clock input
 ccmp clk_cmp 0 50f
+* wiring between the blocks
+cw_p0 p0 0 10f
+cw_p0b p0b 0 10f
+cw_p1 p1 0 10f
+cw_p1b p1b 0 10f
+cw_p2 p2 0 10f
+cw_p2b p2b 0 10f
 
-xacc vc u0 sink park vcm p0 p0b p1 p1b p2 p2b vdd 0 acc_cell
-csink sink 0 0.3p
+xacc vc u0 sink park vcm p0 p0b p1 p1b p2 p2b 0 acc_cell
 rpark parkin park 1k
 
-.ic v(vc)=1.62
-.tran 0.5n 2200n
+* mirror output unit at 3 ua, and the three fast-mode units off
+isrc vdd nin 3u
+xmi nin nin 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmo sink nin 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmx sink 0 0 0 sg13_hv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+cw_sink sink 0 15f
+
+.ic v(vc)=1.0
+.tran 0.1n 2400n
 
 .control
 set num_threads=1
+save v(vddl) v(clkl) v(clk_cmp) v(p0) v(p1) v(p2) v(p1b) v(p2b) v(sink) v(xpg.vsteer) v(vdd)
 run
 let h = v(vdd)[0]/2
 let hl = v(vddl)[0]/2
-* third pulse after precharge, clk rising near 1600 ns
-meas tran t_clk_r when v(clkl)=hl rise=4
-meas tran t_clk_f when v(clkl)=hl fall=4
-meas tran t_lu_r when v(clk)=h rise=4
-meas tran t_lu_f when v(clk)=h fall=4
-meas tran t_cmp_r when v(clk_cmp)=h rise=4
-meas tran t_p1_r when v(p1)=h rise=3
-meas tran t_p1_f when v(p1)=h fall=3
-meas tran t_p2_f when v(p2)=h fall=3
-meas tran t_p2_r when v(p2)=h rise=3
-meas tran t_p1b_f when v(p1b)=h fall=3
-meas tran t_p1b_r when v(p1b)=h rise=3
-meas tran t_p2b_r when v(p2b)=h rise=3
-meas tran t_p2b_f when v(p2b)=h fall=3
-* p0 outside the precharge half (350 to 600 ns)
-meas tran p0_early max v(p0) from=0.5n to=340n
-meas tran p0_late max v(p0) from=610n to=2200n
-meas tran p0_on max v(p0) from=360n to=590n
-meas tran t_p0_r when v(p0)=h rise=1
-meas tran t_p0_f when v(p0)=h fall=1
-let overlap_rise_ns = (t_p2_f - t_p1_r)*1e9
-let overlap_fall_ns = (t_p1_f - t_p2_r)*1e9
-let overlap_rise_b_ns = (t_p2b_r - t_p1b_f)*1e9
-let overlap_fall_b_ns = (t_p1b_r - t_p2b_f)*1e9
+meas tran steer find v(xpg.vsteer) at=1000n
+let hs = steer/2
+
+* second pulse of the first conversion, clk rising at 1100 ns
+meas tran t_clk_r when v(clkl)=hl rise=3
+meas tran t_clk_f when v(clkl)=hl fall=3
+meas tran t_cmp_r when v(clk_cmp)=h rise=3
+meas tran t_p1_r when v(p1)=hs rise=2
+meas tran t_p1_f when v(p1)=hs fall=2
+meas tran t_p2_f when v(p2)=hs fall=2
+meas tran t_p2_r when v(p2)=hs rise=2
+let p12 = v(p1) - v(p2)
+meas tran t_x_r when p12=0 rise=2
+meas tran t_x_f when p12=0 fall=2
+meas tran sink_min min v(sink) from=1090n to=1400n
+meas tran sink_max max v(sink) from=1090n to=1400n
+
+* last pulse of the first conversion, ended by run at 1850 ns, then sw0
+meas tran t_last_f when v(p1)=hs fall=3
+meas tran t_p0_r when v(p0)=h rise=2
+meas tran t_p0_f when v(p0)=h fall=2
+meas tran t_next_r when v(p1)=hs rise=4
+
+* p0 outside the precharge halves (350 to 600 ns, 1850 to 2100 ns)
+meas tran p0_early max v(p0) from=1n to=340n
+meas tran p0_mid max v(p0) from=610n to=1840n
+meas tran p0_late max v(p0) from=2110n to=2400n
+meas tran p0_on max v(p0) from=1860n to=2090n
+
+let overlap_on_ns = (t_p2_f - t_p1_r)*1e9
+let overlap_off_ns = (t_p1_f - t_p2_r)*1e9
 let tp_ns = (t_p1_f - t_p1_r)*1e9
 let tclk_ns = (t_clk_f - t_clk_r)*1e9
+let tsteer_ns = (t_x_f - t_x_r)*1e9
+let width_err_ns = tsteer_ns - tclk_ns
 let lead_ns = (t_p1_r - t_cmp_r)*1e9
-let skew1_ns = (t_p1b_f - t_p1_r)*1e9
-let delay_rise_ns = (t_p1_r - t_clk_r)*1e9
-let delay_fall_ns = (t_p1_f - t_clk_f)*1e9
-let lu_rise_ns = (t_lu_r - t_clk_r)*1e9
-let lu_fall_ns = (t_lu_f - t_clk_f)*1e9
-let p0_width_ns = (t_p0_f - t_p0_r)*1e9
+let delay_ns = (t_x_r - t_clk_r)*1e9
+let p0_gap_ns = (t_p0_r - t_last_f)*1e9
+let p0_lead_ns = (t_next_r - t_p0_f)*1e9
+let vsteer_v = steer
+let sink_swing_mv = (sink_max - sink_min)*1e3
 let p0_glitch = 0
 if p0_early > h
+  let p0_glitch = 1
+end
+if p0_mid > h
   let p0_glitch = 1
 end
 if p0_late > h
@@ -81,8 +111,7 @@ end
 if p0_on < h
   let p0_glitch = 1
 end
-print overlap_rise_ns overlap_fall_ns overlap_rise_b_ns overlap_fall_b_ns
-print lu_rise_ns lu_fall_ns
-print tp_ns tclk_ns lead_ns skew1_ns delay_rise_ns delay_fall_ns p0_width_ns p0_glitch
+print overlap_on_ns overlap_off_ns tp_ns tclk_ns tsteer_ns width_err_ns lead_ns delay_ns
+print p0_gap_ns p0_lead_ns p0_glitch vsteer_v sink_swing_mv
 .endc
 .end

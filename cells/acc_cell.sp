@@ -1,4 +1,4 @@
-.subckt acc_cell vc u0 sink park vcm p0 p0b p1 p1b p2 p2b vdd vss
+.subckt acc_cell vc u0 sink park vcm p0 p0b p1 p1b p2 p2b vss
 
 * 40 pf unit array
 * 57.7 um squares give 5.0 pf each with the fringe
@@ -21,23 +21,18 @@ xm0p vc p0b u0 u0 sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 xm0nd vc p0b vc vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm0pd vc p0 vc u0 sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* sw1 from vc to sink, dummies on both sides
-* small, to keep channel charge low; under 20 kohm is enough for 12 ua
-xm1n vc p1 sink vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1p vc p1b sink vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* half-size dummies
-xm1nd vc p1b vc vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1pd vc p1 vc vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm1ns sink p1b sink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm1ps sink p1 sink vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* steering pair, the output cascode of the transducer's nmos mirror
+* both devices stay saturated, so their channels hang on sink and the gate overlap
+* charge on vc is given back at the other edge
+* 64 um by 1 um in four fingers, as wide as the mirror's old output cascodes
+xm1 vc p1 sink vss sg13_hv_nmos w=64u l=1u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
+* same as xm1, so sink stays put when the current is steered
+xm2 park p2 sink vss sg13_hv_nmos w=64u l=1u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
 
-* sw2 from sink to park, dummy on sink
-* same size as sw1, so the two steps match
-xm2n sink p2 park vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2p sink p2b park vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* half-size dummy
-xm2nd sink p2b sink vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xm2pd sink p2 sink vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half-size dummies, sw1 on both sides and sw2 on sink
+xm1d vc p1b vc vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
+xm1s sink p1b sink vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
+xm2s sink p2b sink vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
 
 cw_vc vc vss 10f
 cw_sink sink vss 5f

@@ -1,9 +1,35 @@
 # Charge per pulse on vc
 
-The first acc_cell misses the 20 aC budget by about 18 times at tt. With reltol 1e-6 the charge bench reads -380, -363 and -336 aC per pulse at vcm + 10 mV, 100 mV and 1.12 V (schematic, tt). A waveform of one pulse at vcm + 10 mV shows vc falling 16.7 uV while SW1 closes and rising 6.8 uV while it opens, with the sink held by SW2 during both edges. At reltol 1e-5 the same cell reads -290 to -208 aC at ss_cold and -487 to -467 aC at ff_hot.
+## Transmission-gate switches
 
-The vc-side dummy of SW1 releases its charge at the start of the pulse and takes the same charge back at the end, so over a whole cycle it cancels nothing. Under make-before-break the net step is the part of SW1's own channel charge that vc gives while the switch closes and does not get back while it opens. The channel divides between vc (40 pF) and the sink (0.3 pF behind SW2 and 1 kOhm) differently at turn-on and at turn-off, because the edges are neither fast nor slow against the sink's time constant. The dummies only shape the step of each edge.
+The first acc_cell switched the sink current with transmission gates, SW1 from vc to sink and SW2 from sink to park, and missed the 20 aC budget by about 18 times. With reltol 1e-6 the charge bench read -380, -363 and -336 aC per pulse at vcm + 10 mV, 100 mV and 1.12 V (schematic, tt), and up to -487 aC at ff_hot. A waveform of one pulse at vcm + 10 mV showed vc falling 16.7 uV while SW1 closed and rising 6.8 uV while it opened.
 
-Fixes not yet tried: a smaller SW1, since the residue scales with its channel charge; p1 and p1b edges far faster or far slower than the sink time constant, so that both edges divide the charge alike; and a trim of the SW1 NMOS to PMOS ratio so the two channel charges cancel over the vc range.
+SW1's channel divided between vc (40 pF) and the sink (0.3 pF behind SW2) differently at closing and at opening, because the edges were neither fast nor slow against the sink's time constant. The dummies only reshaped the step of each edge, and a dummy on vc gives back at one edge what it takes at the other, so it cancels nothing over a cycle.
+
+## Steering pair
+
+SW1 and SW2 are now a pair of saturated NMOS devices (64 um by 1 um) that share their source at sink and form the output cascode of the transducer's NMOS mirror. Their gates swing between ground and vsteer, a copy of vcasn made in phase_gen. The channel of a saturated device hangs on its source, and the gate overlap charge that SW1 puts on vc at one edge is taken back at the other at nearly the same vc. Both edges of a pulse are mirror images of each other (one device turns on, then the other turns off).
+
+## Measurement
+
+The charge bench runs each level at three sink currents a factor of 2 apart, reads back the mirror current that was steered, and fits the charge per pulse with a parabola through the three points, taken at zero current. A known 50 aC per pulse, coupled onto vc through 10 fF, reads back as 49.9 to 50.1 aC at every corner.
+
+| corner | vcm + 10 mV | vcm + 100 mV | vcm + 1.12 V |
+|---|---|---|---|
+| tt | -10.0 aC | -0.2 aC | -3.6 aC |
+| ss_cold | -10.2 aC | -0.8 aC | -1.8 aC |
+| ff_hot | 26.0 aC | 26.3 aC | -7.6 aC |
+
+At ff_hot the leakage of SW0 into vc adds about 36 aC a period at vcm + 10 mV and 29 aC at 100 mV (see the leakage note), so the switching part there is about -10 aC and -3 aC.
+
+Three things were found on the way to this method:
+
+- With two currents and a straight line, the 1.12 V level read 36 aC at tt. Three currents show that the charge there is a parabola in the current. The effective width grows by about 4e-5 at 2.9 uA, which is a step change and not an offset, and at zero current it reads -0.5 aC.
+- With park held at a fixed level rather than following vc, the two drains of the pair differ by up to 50 mV during the 1.12 V runs, and the straight line read 17 aC there instead of 36 aC. The bench now lets park follow vc, as the follower does.
+- Below about 50 nA sink settles too slowly to repeat from pulse to pulse within the run (the quarter current at vcm + 10 mV read an effective width 2.3 ns short), so the two lower levels run at 1, 2 and 4 times their own current.
+
+The capacitor that holds vsteer sets the figure at vcm + 10 mV. With 2 pF the effective width there, charge over current, was 250.39 ns at 13 nA, 250.43 ns at 26 nA, 250.05 ns at 51 nA and 249.87 ns at 100 nA (tt), and the parabola through 26, 51 and 100 nA read -20.0 aC (-21.4 aC at ss_cold). With 6 pF every level got worse (-40, -22 and -17 aC at tt), and with 1 pF, whose droop is larger but recovers sooner, it read -10.0 aC. The cell keeps 1 pF. The slow recovery of vsteer during the first tens of ns of each phase, while a sink at a few tens of nA cannot follow its gate, is the likely cause of what remains.
+
+## Operating point
 
 The operating point with SW0 closed fails to converge (every node reads nan), so the benches start vc from an initial condition with SW0 open.
