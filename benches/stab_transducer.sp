@@ -14,10 +14,12 @@ xpath ga a sink vcm fast fastb vcasn vcasp vddt 0 transducer_path
 vprobe a b dc 0 ac 0
 iprobe 0 b dc 0 ac 0
 
-* input behind the follower's output resistance, sink held at the input level
+* input behind the follower's output resistance, steering drain held at the input level
 vinb inb 0 {vin}
 rin inb in 100
-vsink sink 0 {vin}
+vsink hold 0 {vin}
+* conducting steering device of the accumulation cell
+xsteer hold vcasn sink 0 sg13_hv_nmos w=64u l=1u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
 vfast fast 0 {fm*vdd}
 vfastb fastb 0 {(1-fm)*vdd}
 

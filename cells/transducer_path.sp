@@ -21,22 +21,19 @@ xms rm fast vcm vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.4p ps=41.36u pd=
 * pmos low-voltage cascode mirror, 1:1
 * w/l 10 keeps dp above 1.75 v at 15 ua per unit at ss_cold
 xmpm1 pa dp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* wide cascode for a small vsg swing over 113:1 of current; l 0.8 um against dibl
-xmpc1 dp vcasp pa vdd sg13_hv_pmos w=64u l=0.8u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
+* one cascode for both modes, four units of 64/0.8; l 0.8 um against dibl
+* sharing it leaves no floating source on the idle fast units in fine mode
+xmpc1 dp vcasp pa vdd sg13_hv_pmos w=256u l=0.8u ng=16 as=48.96p ad=43.52p ps=294.12u pd=261.44u
 * matched to xmpm1
 xmpm2 pb dp vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * matched to xmpc1
-xmpc2 nin vcasp pb vdd sg13_hv_pmos w=64u l=0.8u ng=4 as=16.32p ad=10.88p ps=98.04u pd=65.36u
+xmpc2 nin vcasp pb vdd sg13_hv_pmos w=256u l=0.8u ng=16 as=48.96p ad=43.52p ps=294.12u pd=261.44u
 
 * fast-mode units, three per side, so the current per unit spans the same 113:1 in both modes
 * three units of xmpm1
-xmpm1x pax dpx vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-* three units of xmpc1
-xmpc1x dp vcasp pax vdd sg13_hv_pmos w=192u l=0.8u ng=12 as=38.08p ad=32.64p ps=228.8u pd=196.1u
+xmpm1x pa dpx vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * three units of xmpm2
-xmpm2x pbx dpx vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-* three units of xmpc2
-xmpc2x nin vcasp pbx vdd sg13_hv_pmos w=192u l=0.8u ng=12 as=38.08p ad=32.64p ps=228.8u pd=196.1u
+xmpm2x pb dpx vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * gate switch, only passes a gate voltage
 xmgn dp fast dpx vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * gate switch pmos side
@@ -47,22 +44,16 @@ xmgu dpx fast vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * nmos low-voltage cascode mirror, 5:1
 * five units of 4/1; l 1 um for matching
 xmnm1 na nin vss vss sg13_hv_nmos w=20u l=1u ng=5 as=4.08p ad=4.08p ps=26.04u pd=26.04u
-* five units of 16/1, wide for a small vgs swing; l 1 um against dibl
-xmnc1 nin vcasn na vss sg13_hv_nmos w=80u l=1u ng=5 as=16.32p ad=16.32p ps=98.04u pd=98.04u
-* one unit
-xmnm2 nb nin vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* one unit; drain is sink, up to 1.62 v
-xmnc2 sink vcasn nb vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* one cascode for both modes, 5 units of the steering device, so na tracks sink in both modes
+xmnc1 nin vcasn na vss sg13_hv_nmos w=320u l=1u ng=20 as=59.84p ad=54.4p ps=359.48u pd=326.8u
+* one unit; its cascode is the steering pair of the accumulation cell
+xmnm2 sink nin vss vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * fast-mode units, 15 in and 3 out
 * fifteen units of 4/1
-xmnm1x nax ninx vss vss sg13_hv_nmos w=60u l=1u ng=15 as=10.88p ad=10.88p ps=69.44u pd=69.44u
-* fifteen units of 16/1
-xmnc1x nin vcasn nax vss sg13_hv_nmos w=240u l=1u ng=15 as=43.52p ad=43.52p ps=261.4u pd=261.4u
+xmnm1x na ninx vss vss sg13_hv_nmos w=60u l=1u ng=15 as=10.88p ad=10.88p ps=69.44u pd=69.44u
 * three units
-xmnm2x nbx ninx vss vss sg13_hv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* three units
-xmnc2x sink vcasn nbx vss sg13_hv_nmos w=48u l=1u ng=3 as=10.88p ad=10.88p ps=65.36u pd=65.36u
+xmnm2x sink ninx vss vss sg13_hv_nmos w=12u l=1u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * gate switch
 xmhn nin fast ninx vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gate switch pmos side
