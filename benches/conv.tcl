@@ -8,8 +8,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # mode, inputs above vcm, clk high times (the interface allows 249 to 251 ns)
 set benches {
     conv_fine {fine {1.0 0.1 0.01} {250e-9}}
-    conv_fast {fast {1.0 0.01} {250e-9 249e-9 251e-9}}
-    transfer  {fine {1.0 0.5 0.2 0.1 0.05 0.02 0.01} {250e-9}}
+    conv_fast {fast {1.0 0.01} {249e-9 251e-9}}
+    transfer  {fine {1.0 0.7 0.5 0.3 0.2 0.1 0.01} {250e-9}}
     demo      {fine {0.1} {250e-9}}
 }
 set bench [lindex $argv 0]
@@ -20,7 +20,7 @@ if {![dict exists $benches $bench]} {
 lassign [dict get $benches $bench] mode inputs high_times
 
 set period 500e-9
-set reltol 2e-4
+set reltol 5e-4
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
@@ -32,6 +32,92 @@ if {![file exists $vvp]} {
 }
 file delete -force [file join $folder ctrl.vvp]
 file link -symbolic [file join $folder ctrl.vvp] $vvp
+
+# Preamp output at the latch's trip, for each held level: follower, preamp, StrongARM and
+# SR latch alone at this corner. The input step from the held level is bisected over
+# two decisions a try, from +-16 mV down to 0.5 uV.
+proc trip_deck {levels} {
+    global env
+    set searches ""
+    set index 0
+    foreach level $levels {
+        append searches [string map [list @LEVEL@ $level @INDEX@ $index] {
+alter vhold dc = @LEVEL@
+let low = -16m
+let high = 16m
+let k = 0
+while k < 15
+  let mid = 0.5*(low + high)
+  alter vdiff dc = $&mid
+  tran 1n 0.95u 0 1n
+  meas tran decision find v(cmp) at=0.95u
+  set run = $curplot
+  setplot const
+  let tripped = {$run}.decision
+  if tripped > 0.5
+    let high = mid
+  else
+    let low = mid
+  end
+  destroy $run
+  let k = k + 1
+end
+let mid = 0.5*(low + high)
+alter vdiff dc = $&mid
+tran 1n 0.95u 0 1n
+let preamp_out = v(pre_p) - v(pre_n)
+meas tran level_@INDEX@ find preamp_out at=0.748u
+print level_@INDEX@
+setplot const
+}]
+        incr index
+    }
+    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @SEARCHES@ $searches] {* comparator trip levels
+.include @HEADER@
+.include @NETLIST@
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+iib_vf ib_vf 0 10u
+iib_pre ib_pre 0 10u
+vclk clk_cmp 0 pulse(0 {vdd} 0.25u 1n 1n 249n 500n)
+
+* held level through the follower, input behind 10 kohm at a step from it
+vhold hold 0 0.51
+vdiff sig hold 0
+rsrc sig vin 10k
+xfollower hold vf vf ib_vf vdd 0 follower_amp
+cw_vf vf 0 25f
+xpreamp vf vin pre_p pre_n ib_pre vdd 0 preamp
+xlatch pre_p pre_n clk_cmp sa_p sa_n vdd 0 strongarm
+xhold sa_p sa_n q qb vdd 0 sr_latch
+xdown qb cmp vddl 0 level_down
+cload cmp 0 5f
+.ic v(q)=0 v(qb)={vdd}
+
+.control
+save v(cmp) v(pre_p) v(pre_n)
+@SEARCHES@
+.endc
+.end
+}]
+}
+
+proc trip_levels {inputs} {
+    global folder
+    set levels [lmap vin $inputs {expr {0.5 + $vin}}]
+    set values [spicerun::run $folder trip_levels [trip_deck $levels]]
+    set result [dict create]
+    set index 0
+    foreach vin $inputs {
+        if {![dict exists $values level_$index]} {
+            error "conv: the trip-level run printed no level for $vin V"
+        }
+        dict set result $vin [dict get $values level_$index]
+        incr index
+    }
+    return $result
+}
 
 proc deck {vin mode high reltol} {
     global env root limit period
@@ -128,13 +214,15 @@ meas tran d_before find preamp_out at=$&t_before
 meas tran vc_trip find v(xcore.vc) at=$&t_trip
 let t_first = t_pre + 248n
 meas tran vf_first find v(xcore.vf) at=$&t_first
-print code
+let t_end = time[length(time) - 1]
+print code t_end
+rusage all
 .endc
 .end
 }]
 }
 
-proc convert {vin mode high} {
+proc convert {vin mode high level} {
     global folder period
     set name [format "%s_%gmv_%gns" $mode [expr {$vin * 1000}] [expr {$high * 1e9}]]
     # A run that stops on "timestep too small" is run once more at half the tolerance;
@@ -148,7 +236,8 @@ proc convert {vin mode high} {
         append name _retry
         set values [spicerun::run $folder $name [deck $vin $mode $high [expr {$reltol / 2}]]]
     }
-    foreach key {t_pre t_valid code flag_over flag_under idd_avg iddl_avg d_trip d_before vc_trip vf_first} {
+    foreach key {t_pre t_valid code flag_over flag_under idd_avg iddl_avg d_trip d_before vc_trip vf_first
+        t_end accepted_points} {
         if {![dict exists $values $key]} {
             error "conv: the run $name printed no $key"
         }
@@ -166,16 +255,25 @@ proc convert {vin mode high} {
         error "conv: run $name read code $code but valid came after [format %.2f $periods] periods"
     }
 
-    set count [caldb::unrounded_count $code $d_before $d_trip]
+    # the level was bisected to 0.5 uV at the input, about 10 uV at the preamp output
+    set count [caldb::unrounded_count $code $d_before $d_trip $level 10e-6]
     return [dict create name $name code $code count $count tconv [expr {$t_valid - $t_pre}] \
+        periods [expr {$t_end / $period}] points $accepted_points \
         over [expr {$flag_over > 0.5}] under [expr {$flag_under > 0.5}] \
         idd [expr {-($idd_avg + $iddl_avg)}] vf_first [expr {$vf_first - 0.5}]]
 }
 
+set levels [trip_levels $inputs]
+foreach vin $inputs {
+    puts [format "trip_level_%gmv_mv = %.4f" [expr {$vin * 1000}] [expr {[dict get $levels $vin] * 1000}]]
+}
+
 set results [dict create]
+set periods_total 0.0
+set points_total 0
 foreach high $high_times {
     foreach vin $inputs {
-        set result [convert $vin $mode $high]
+        set result [convert $vin $mode $high [dict get $levels $vin]]
         dict set results $high $vin $result
         set label [format "%gmv" [expr {$vin * 1000}]]
         if {$high != 250e-9} {
@@ -186,8 +284,15 @@ foreach high $high_times {
         puts [format "over_%s = %d" $label [dict get $result over]]
         puts [format "under_%s = %d" $label [dict get $result under]]
         puts [format "u0_held_%s_mv = %.3f" $label [expr {[dict get $result vf_first] * 1000}]]
+        puts [format "periods_%s = %.1f" $label [dict get $result periods]]
+        puts [format "points_%s = %d" $label [dict get $result points]]
+        set periods_total [expr {$periods_total + [dict get $result periods]}]
+        incr points_total [dict get $result points]
     }
 }
+puts [format "periods_total = %.1f" $periods_total]
+puts [format "points_total = %d" $points_total]
+puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
 
 proc field {high vin key} {
     dict get $::results $high $vin $key
@@ -211,24 +316,25 @@ if {$bench in {conv_fine conv_fast}} {
     set worst_step 0.0
     set worst_time 0.0
     foreach high $high_times {
-        set span [expr {[field $high 0.01 code] - [field $high 1.0 code]}]
-        if {$span <= 0} {
-            error "conv: the 10 mV code is not above the 1.0 V code"
+        set span [expr {[field $high 0.01 count] - [field $high 1.0 count]}]
+        set code_span [expr {[field $high 0.01 code] - [field $high 1.0 code]}]
+        if {$span <= 0 || $code_span <= 0} {
+            error "conv: the 10 mV count is not above the 1.0 V count"
         }
         set step [expr {40.0 / $span}]
         set time [expr {[field $high 0.01 tconv] * 1e6}]
+        set suffix [expr {$high != 250e-9 ? [format "_%gns" [expr {$high * 1e9}]] : "_nominal"}]
+        puts [format "step%s_db = %.5f" $suffix $step]
+        puts [format "step_code%s_db = %.5f" $suffix [expr {40.0 / $code_span}]]
         if {$high != 250e-9} {
-            puts [format "step_%gns_db = %.5f" [expr {$high * 1e9}] $step]
-            puts [format "tconv_%gns_us = %.3f" [expr {$high * 1e9}] $time]
-        } else {
-            puts [format "step_nominal_db = %.5f" $step]
+            puts [format "tconv%s_us = %.3f" $suffix $time]
         }
         set worst_step [expr {max($worst_step, $step)}]
         set worst_time [expr {max($worst_time, $time)}]
     }
     puts [format "step_db = %.5f" $worst_step]
     puts [format "tconv_us = %.3f" $worst_time]
-    puts [format "idd_ua = %.2f" [expr {[field 250e-9 0.01 idd] * 1e6}]]
+    puts [format "idd_ua = %.2f" [expr {[field [lindex $high_times 0] 0.01 idd] * 1e6}]]
 }
 if {$bench eq "conv_fine"} {
     set codes [caldb::parse [records code]]

@@ -10,9 +10,8 @@ cref ibias 0 1p
 * precharge levels of the two decay windows, 30 mV and 10 mV above vcm
 vu0 u0 0 pwl(0 0.53 3.5u 0.53 3.502u 0.51)
 
-* input below the decay, then ramped by 0.2 mV a period across +-10 mV around vf, which
-* the follower's offset moves by several mV under mismatch
-vsig sig 0 pwl(0 0.499 6.5u 0.499 56.5u 0.519)
+* input below the decay through both windows, then stepped about vf for the trip search
+vsig sig 0 0.499
 rsrc sig vin 10k
 
 * clock and control pins from the bench, with real edges; no logic acts here
@@ -29,8 +28,37 @@ xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 .option reltol=1e-4
 
 .control
-save v(vddl) v(xcore.vf) v(vcm) v(vin) v(cmp)
-tran 10n 56.5u 0 10n uic
+save v(xcore.vf) v(vcm) v(cmp)
+
+* Comparator trip by bisection, one decision a period from 7.0 us with vc held: the run
+* pauses 100 ns after each decision, reads cmp and sets the next input step from vf.
+* Thirteen decisions from +-8 mV end within 2 uV of the trip.
+let low = -8m
+let high = 8m
+let k = 0
+stop when time > 6.6u
+tran 10n 13.15u 0 10n uic
+while k < 14
+  let last = length(time) - 1
+  if k > 0
+    let decided = v(cmp)[last]
+    if decided > 0.5
+      let high = mid
+    else
+      let low = mid
+    end
+  end
+  if k < 13
+    let mid = 0.5*(low + high)
+    let input = v(xcore.vf)[last] + mid
+    alter vsig dc = $&input
+    let t_next = 7.1u + k*500n
+    delete all
+    stop when time > $&t_next
+    resume
+  end
+  let k = k + 1
+end
 
 * four steps in each window, the first from 30 mV and the second from 10 mV
 let level = v(xcore.vf) - v(vcm)
@@ -60,16 +88,13 @@ let drop_low = first_low - last_low
 * each step is (1 - xi)(level + shift), so the decay tends to -shift
 let shift = (drop_low*sum_high - drop_high*sum_low)/(4*(drop_high - drop_low))
 
-* comparator trip on the slow ramp, read at its decision edge
-let half = v(vddl)[0]/2
-meas tran t_trip when v(cmp)=$&half rise=1 td=6.5u
-let t_decide = floor(t_trip/500n)*500n - 1n
-meas tran vin_trip find v(vin) at=$&t_decide
-meas tran vf_trip find v(xcore.vf) at=$&t_decide
-let threshold = vin_trip - vf_trip
-let vos_mv = 1000*(shift - threshold)
-let shift_mv = 1000*shift
-let threshold_mv = 1000*threshold
-print vos_mv shift_mv threshold_mv
+* a search that ended at either bound found no trip and prints nothing
+let threshold = 0.5*(low + high)
+if abs(threshold) < 7.9m
+  let vos_mv = 1000*(shift - threshold)
+  let shift_mv = 1000*shift
+  let threshold_mv = 1000*threshold
+  print vos_mv shift_mv threshold_mv
+end
 .endc
 .end

@@ -1,7 +1,8 @@
 namespace eval spicerun {}
 
-# Run one ngspice deck in folder and return the dict of every "name = number" it printed.
-# Any error line, a non-zero exit or a run that printed nothing fails.
+# Run one ngspice deck in folder and return the dict of every "name = number" it printed,
+# with the accepted and rejected time points of rusage as accepted_points and
+# rejected_points. Any error line, a non-zero exit or a run that printed nothing fails.
 proc spicerun::run {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
@@ -32,6 +33,8 @@ proc spicerun::values {name output} {
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key number] && [string is double -strict $number]} {
             dict set values [string tolower $key] $number
+        } elseif {[regexp {^\s*(Accepted|Rejected) timepoints\s*=\s*(\d+)\s*$} $line -> kind number]} {
+            dict set values [string tolower $kind]_points $number
         }
     }
     if {[dict size $values] == 0} {

@@ -124,7 +124,7 @@ test caldb-fit-4 {too few points or a garbled pair fail} -body {
     list [catch {caldb::fit_error_db {1.0 0 0.1 100}}] [catch {caldb::fit_error_db {1.0 0 0.1 x 0.01 200}}]
 } -result {1 1}
 
-test caldb-count-1 {the unrounded count sits where the preamp output crosses zero} -body {
+test caldb-count-1 {with the latch tripping at zero the count sits where the preamp output crosses zero} -body {
     list [caldb::unrounded_count 153 0.0132 -0.0097] [caldb::unrounded_count 153 -0.003 0.001]
 } -match glob -result {152.57* 152.75}
 
@@ -132,13 +132,41 @@ test caldb-count-2 {an over-range code has no decision before it} -body {
     caldb::unrounded_count 0 0 -0.5
 } -result 0.0
 
-test caldb-count-3 {a crossing just before the decision ahead of the trip is extrapolated} -body {
-    caldb::unrounded_count 180 -0.0003 -0.0023
-} -result 178.85
+test caldb-count-3 {the crossing is taken about the latch's trip level} -body {
+    list [format %.4f [caldb::unrounded_count 153 0.0132 -0.0097 -0.00059]] \
+        [format %.4f [caldb::unrounded_count 180 -0.0003 -0.0023 -0.0005]] \
+        [format %.4f [caldb::unrounded_count 153 0.0132 -0.0097 0.00059]]
+} -result {152.6022 179.1000 152.5507}
 
-test caldb-count-4 {flat, far or garbled outputs fail} -body {
-    list [catch {caldb::unrounded_count 20 0.001 0.001}] [catch {caldb::unrounded_count 20 0.002 0.0019}] \
-        [catch {caldb::unrounded_count 20 x -0.001}]
-} -result {1 1 1}
+test caldb-count-4 {a crossing outside the trip step fails} -body {
+    list [catch {caldb::unrounded_count 180 -0.0003 -0.0023}] \
+        [catch {caldb::unrounded_count 180 0.0021 0.0001 0.0}] \
+        [catch {caldb::unrounded_count 180 0.0003 -0.0023 0.0005} message] \
+        [string match {*outside the trip step} $message]
+} -result {1 1 1 1}
+
+test caldb-count-5 {the tolerance widens the step and the count stays inside it} -body {
+    list [catch {caldb::unrounded_count 40 0.002 -0.0002 -0.000205}] \
+        [caldb::unrounded_count 40 0.002 -0.0002 -0.000205 10e-6] \
+        [caldb::unrounded_count 40 0.002 -0.0002 0.002005 10e-6]
+} -result {1 40.0 39.0}
+
+test caldb-count-6 {flat or garbled outputs and a garbled level fail} -body {
+    list [catch {caldb::unrounded_count 20 0.001 0.001}] [catch {caldb::unrounded_count 20 x -0.001}] \
+        [catch {caldb::unrounded_count 20 0.001 -0.001 y}] [catch {caldb::unrounded_count 20 0.001}]
+} -result {1 1 1 1}
+
+test caldb-worst-1 {the fit error picks the larger distance in either order} -body {
+    # 100 codes a decade; the 0.1 V point sits 2 codes high and the 0.03 V point 3 codes low
+    set forward {1.0 0 0.1 102 0.03 149.29 0.01 200}
+    set backward {0.01 200 0.03 149.29 0.1 102 1.0 0}
+    list [format %.3f [caldb::fit_error_db $forward]] [format %.3f [caldb::fit_error_db $backward]]
+} -result {-0.502 -0.502}
+
+test caldb-worst-2 {the worst phase is the same for records in either order} -body {
+    set forward [caldb::parse "vin=1.0 count=5.5\nvin=0.1 count=90.5\nvin=0.01 count=175.9"]
+    set backward [caldb::parse "vin=0.01 count=175.9\nvin=0.1 count=90.5\nvin=1.0 count=5.5"]
+    list [format %.4f [caldb::worst_phase_db $forward 0.01]] [format %.4f [caldb::worst_phase_db $backward 0.01]]
+} -result {-0.2353 -0.2353}
 
 cleanupTests

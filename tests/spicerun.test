@@ -24,4 +24,9 @@ test spicerun-values-5 {a log with no figure fails} -body {
     spicerun::values run "Circuit: x\nNote: nothing\n"
 } -returnCodes error -result {spicerun: run run printed no figure}
 
+test spicerun-values-6 {rusage time points are read} -body {
+    set log "code = 153\nTransient timepoints = 601\nAccepted timepoints = 592\nRejected timepoints = 9\n"
+    spicerun::values run $log
+} -result {code 153 accepted_points 592 rejected_points 9}
+
 cleanupTests

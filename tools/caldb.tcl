@@ -87,12 +87,13 @@ proc caldb::worst_phase_db {records vin {phases 1000}} {
     return $worst
 }
 
-# Unrounded count of a conversion that tripped at decision code: the preamp's settled
-# output was d_before at the decision before and d_trip at the trip, and the count is
-# where its straight line crosses zero. The latch's own offset can put that crossing
-# just outside the two decisions, so up to one step either side is accepted.
-proc caldb::unrounded_count {code d_before d_trip} {
-    foreach value [list $code $d_before $d_trip] {
+# Unrounded count of a conversion that tripped at decision code. The preamp's settled
+# output was d_before at the decision before and d_trip at the trip, and the latch trips
+# where that output falls below level, which a block run at the same corner finds. The
+# count is where the straight line through both outputs crosses level, and that crossing
+# must lie inside the trip step, widened by tolerance (volts) for the level's own error.
+proc caldb::unrounded_count {code d_before d_trip {level 0.0} {tolerance 0.0}} {
+    foreach value [list $code $d_before $d_trip $level $tolerance] {
         if {![string is double -strict $value]} {
             error "caldb: $value is no number"
         }
@@ -103,11 +104,12 @@ proc caldb::unrounded_count {code d_before d_trip} {
     if {$d_before == $d_trip} {
         error "caldb: preamp outputs at code $code do not move"
     }
-    set fraction [expr {$d_before / ($d_before - $d_trip)}]
-    if {$fraction < -1.0 || $fraction > 2.0} {
-        error "caldb: preamp outputs $d_before and $d_trip put the crossing [format %.2f $fraction] steps from code [expr {$code - 1}]"
+    set fraction [expr {($d_before - $level) / ($d_before - $d_trip)}]
+    set margin [expr {abs($tolerance / ($d_before - $d_trip))}]
+    if {$fraction < -$margin || $fraction > 1.0 + $margin} {
+        error "caldb: preamp outputs $d_before and $d_trip cross the trip level $level [format %.3f $fraction] steps after code [expr {$code - 1}], outside the trip step"
     }
-    return [expr {$code - 1 + $fraction}]
+    return [expr {$code - 1 + min(1.0, max(0.0, $fraction))}]
 }
 
 # Worst distance of a count from the least-squares line count = a + b log10(vin),
