@@ -13,7 +13,7 @@ xmpc2 clk_cmp clkn vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12
 * Its fall is slower than its rise by the level shifter's own skew, so the pulse keeps the
 * clk high time.
 xmnd clkdb clk vss vss sg13_hv_nmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpd clkdb clk vdd vdd sg13_hv_pmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpd clkdb clk vdd vdd sg13_hv_pmos w=1.65u l=5u ng=1 as=0.56p ad=0.56p ps=3.98u pd=3.98u
 
 * pulse request
 xmnr runb run vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
