@@ -255,8 +255,10 @@ proc convert {vin mode high level} {
         error "conv: run $name read code $code but valid came after [format %.2f $periods] periods"
     }
 
-    # the level was bisected to 0.5 uV at the input, about 10 uV at the preamp output
-    set count [caldb::unrounded_count $code $d_before $d_trip $level 10e-6]
+    # The level was bisected to 0.5 uV at the input, but the latch in the loop has been seen
+    # to trip up to 0.08 mV of preamp output away from it (conv_fast at ss_cold), so 0.2 mV
+    # of output, about 10 uV at the input, is allowed beyond the trip step.
+    set count [caldb::unrounded_count $code $d_before $d_trip $level 200e-6]
     return [dict create name $name code $code count $count tconv [expr {$t_valid - $t_pre}] \
         periods [expr {$t_end / $period}] points $accepted_points \
         over [expr {$flag_over > 0.5}] under [expr {$flag_under > 0.5}] \

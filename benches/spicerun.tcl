@@ -16,8 +16,13 @@ proc spicerun::run {folder name text} {
     set file [open $log]
     set output [read $file]
     close $file
+    # a failed run names the first error line of its log, so that a time-step stop is seen
     if {$status} {
-        error "spicerun: ngspice failed on $name: [lindex [split $message \n] 0]; see $log"
+        set reason [lindex [split $message \n] 0]
+        if {[catch {values $name $output} detail]} {
+            set reason $detail
+        }
+        error "spicerun: ngspice failed on $name: $reason; see $log"
     }
     return [values $name $output]
 }

@@ -29,4 +29,10 @@ test spicerun-values-6 {rusage time points are read} -body {
     spicerun::values run $log
 } -result {code 153 accepted_points 592 rejected_points 9}
 
+test spicerun-run-1 {a run that exits non-zero names its first error line} -body {
+    set folder [makeDirectory spicerun_fail]
+    set deck "fail\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"doAnalyses: TRAN:  Timestep too small; time = 1e-9\"\nquit 1\n.endc\n.end"
+    spicerun::run $folder stop $deck
+} -returnCodes error -match glob -result {spicerun: ngspice failed on stop: *Timestep too small*}
+
 cleanupTests
