@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all rtl synth test tcltest signoff demo charge clean
+.PHONY: all rtl synth test tcltest signoff demo charge crossings clean FORCE
 
 all: rtl synth
 
@@ -45,6 +45,26 @@ charge:
 	@set -o pipefail; for corner in $(CORNERS); do \
 		signoff sim signoff/julmon.toml charge --corner $$corner; \
 	done | tee runs/charge.txt
+
+# each block's shortest bench at the corners where the ranges cross; recorded, failures too
+# (make -j4 crossings runs the corners side by side)
+CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ff_cold_wcs ss_hot_bcs
+CROSSING_BENCHES := phases charge leak transducer_dc stab_transducer stab_follower cmp_func cmp_trip cmp_noise
+
+crossings: $(CROSSING_CORNERS:%=build/crossings/%.txt)
+	@mkdir -p runs
+	cat $^ > runs/crossings.txt
+
+build/crossings/%.txt: all FORCE
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		out=$$(signoff sim benches/crossings.toml $$bench --corner $* --out build/crossings/$*_$$bench 2>&1); \
+		status=$$?; \
+		echo "$$out" | grep -v '^Not a sign-off'; \
+		[ $$status -eq 0 ] || echo "$$bench $*: exit $$status"; \
+	done > $@
+
+FORCE:
 
 clean:
 	rm -rf build
