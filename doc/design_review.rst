@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan of julmon was reviewed twice before and during the first design work. Each
+The plan of julmon was reviewed twice before and during the first design work, and the
+whole converter once more when it first worked at typical. Each
 finding below is a case that fails under the plan as first written, with the fix as
 built and the run that covers it. Results are schematic figures at tt from the runs
 named in the last column, unless another corner is named. Figures that are not met
@@ -26,9 +27,11 @@ First review
      - SW1 and SW2 switch make-before-break as a steering pair (phase_gen), SW1 has
        half-size dummies on both sides and SW2 one on the sink side (acc_cell), C is
        40 pF.
-     - charge bench at 10 mV, 100 mV and 1.12 V (``make charge`` runs it at every
-       corner): -380, -362 and -336 aC at tt, -290 to -208 aC at ss_cold, -487 to
-       -467 aC at ff_hot; unmet (20 aC), see D1.
+     - charge bench at 10 mV, 100 mV and 1.12 V: with the transmission gates -380 to
+       -336 aC at tt and up to -487 aC at ff_hot. With the steering pair of W1
+       -10.0, -0.2 and -3.6 aC at tt, -10.2, -0.8 and -1.8 aC at ss_cold, and +26.0,
+       +26.3 and -7.6 aC at ff_hot, where SW0's leakage adds about 36 aC a period;
+       unmet at ff_hot (20 aC), listed in ``signoff/pending``.
    * - R2
      - serious
      - offset row, 30 samples: the follower's offset reached the code with weight 0.84,
@@ -36,9 +39,9 @@ First review
      - vf feeds both the preamp and the transducer (julmon_core), so the follower's
        offset cancels but for its share through the park.
      - offset bench, 30 fixed-seed samples, decay asymptote less the comparator's trip
-       point: sigma 3.62 mV and mean -1.19 mV at tt, of which the comparator's trip
-       point has 0.67 mV; unmet (limit 1.2 mV). The transducer's zero and the
-       follower's share through the park and the overlap (D2) dominate.
+       point: sigma 3.62 mV and mean -1.19 mV at tt before W1; now sigma 2.34 mV and
+       mean 0.01 mV, of which the comparator's trip point has 0.57 mV and the decay
+       asymptote 2.28 mV; unmet (limit 1.2 mV), see W3.
    * - R3
      - serious
      - cmp_noise at 85 C: with only the StrongARM as load the preamp is kT/C limited at
@@ -46,8 +49,9 @@ First review
      - cap_cmim band-limiting loads on the preamp outputs. The planned 0.4 pF a side
        left the source's share at about 60 uV at ff_hot, so the built loads are about
        1.1 pF a side (output pole 2.4 MHz at tt).
-     - cmp_noise at every corner with the 10 kohm source in the deck: 31.8 uV at tt
-       (source share 24.3 uV), 22.2 uV at ss_cold, 46.3 uV at ff_hot; met.
+     - cmp_noise at every corner with the 10 kohm source in the deck: the preamp with
+       its source 31.8 uV at tt, 22.2 uV at ss_cold, 46.3 uV at ff_hot. With the
+       follower in front (W8) 58.3, 41.0 and 85.9 uV; unmet at ff_hot.
    * - R4
      - serious
      - ss_cold, 3.0 V, vc = 1.62 V: body effect needs 2.9 V on the transducer gate and
@@ -64,8 +68,9 @@ First review
      - Every error but quantisation is held below 0.2 dB by its allocation (offsets,
        charge, leakage, ratio flatness, lag).
      - conv_fine at every corner, err_10mv_db as the worst over quantisation phases
-       (second review, S2): -1.10 dB at tt, -1.64 dB at ss_cold,
-       -0.70 dB at ff_hot; unmet, listed in ``signoff/pending``.
+       (second review, S2): -1.10 dB at tt, -1.64 dB at ss_cold and -0.70 dB at ff_hot
+       before W1; now -0.140, -0.087 and -0.235 dB, met on the schematic. The row asks
+       for the extracted core, which is not drawn yet.
    * - R6
      - serious
      - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
@@ -127,8 +132,8 @@ Second review
        decisions around each trip, and err_10mv_db is the worst calibrated code error
        over every quantisation phase (``caldb::worst_phase_db``).
      - ``tests/caldb.test`` (known answers, both signs); conv_fine prints err_10mv_db,
-       err_10mv_code_db and err_10mv_cont_db; at tt the worst phase reads -1.10 dB
-       against -0.97 dB at the phase that ran; unmet (see R5).
+       err_10mv_code_db and err_10mv_cont_db; at tt the worst phase reads -0.140 dB
+       against +0.139 dB at the phase that ran; met on the schematic (see R5).
    * - S3
      - serious
      - ff_hot, fast, U0, parked: the follower's output stage keeps 11 uA of 30 uA and the
@@ -178,10 +183,8 @@ into the converter. Each is a fault of the plan as written, shown by a run.
        starts and takes it back when it ends, so it nets to zero over each cycle. The
        net error is the part of SW1's own channel charge that splits differently at
        closing and at opening (``notes/charge-per-pulse.md``).
-     - None yet. The candidates are a smaller SW1, p1 edges far faster or slower than
-       the sink node's time constant, and a trimmed ratio of SW1's NMOS and PMOS.
-     - charge bench: -380, -362 and -336 aC at 10 mV, 100 mV and 1.12 V at tt, up to
-       -487 aC at ff_hot; unmet (budget 20 aC), listed in ``signoff/pending``.
+     - SW1 and SW2 became a current-steering pair (W1).
+     - charge bench, see W1.
    * - D2
      - serious
      - The follower's offset also reaches vc through the SW1 and SW2 overlap (two of
@@ -195,7 +198,9 @@ into the converter. Each is a fault of the plan as written, shown by a run.
        after clk while pre rises just after that edge, so u0 would drive the sink.
      - phase_gen also gates p0 with the last tap of its delay chain, so SW0 closes only
        after SW1 has opened (p0 high for about 247 ns).
-     - phases bench: p0_glitch 0 at tt, ss_cold and ff_hot.
+     - phases bench, with run and pre driven as julmon_ctrl drives them (W10): SW0
+       closes 0.79 ns after the last pulse at tt, 0.89 ns at ss_cold and 0.68 ns at
+       ff_hot (row precharge_gap).
    * - D4
      - minor
      - level_up's planned ports (in inb) need a complement on vddl from outside.
@@ -216,9 +221,12 @@ into the converter. Each is a fault of the plan as written, shown by a run.
      - serious
      - Sink ratio flatness and lag: the NMOS mirror's cascode DIBL moves the ratio by
        0.4% over the range, and 127 nA cannot charge the mirror nodes in 0.15 us.
-     - None yet; a longer mirror length or another mirror scheme is needed.
-     - transducer_dc: flatness 0.43% (budget 0.2%), lag 0.27 us (budget 0.15 us) at tt;
-       unmet, listed in ``signoff/pending``.
+     - The output cascode is now the steering pair, and one input cascode of five
+       steering devices serves both modes, so the input and output units see the same
+       drain voltage (``notes/transducer-output-cascode.md``). The lag has no fix yet.
+     - transducer_dc: flatness 0.20% at tt, 0.17% at ss_cold and 0.67% at ff_hot, from
+       sink leakage at 85 C; lag 0.25, 0.26 and 0.33 us; both unmet at some corner
+       (budgets 0.2% and 0.15 us), listed in ``signoff/pending``.
    * - D7
      - minor
      - The loops of the follower and the transducer close inside their cells, where a
@@ -234,3 +242,147 @@ into the converter. Each is a fault of the plan as written, shown by a run.
      - PMOS-input StrongARM with output inverters; about 1.1 pF a side on the preamp.
      - cmp_func at every corner: correct decisions at +-0.3 mV at 0.51 V and 1.62 V,
        1.7 to 2.1 ns; cmp_noise met (R3).
+
+Review of the whole converter
+-----------------------------
+
+The whole converter was reviewed once more when it first worked at typical, with every
+block as transistors and the control logic in the loop. The figures are schematic figures
+from ``signoff sim signoff/julmon.toml BENCH --corner CORNER`` on the tree that carries
+the fix, one bench at one corner, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix as built, or the reason for none
+     - test or run, result
+   * - W1
+     - serious
+     - The transmission-gate SW1 left -380, -362 and -336 aC on vc per pulse at 10 mV,
+       100 mV and 1.12 V at tt and up to -487 aC at ff_hot, about -0.6 mV of equivalent
+       offset.
+     - SW1 and SW2 are a pair of saturated 64/1 NMOS devices with a common source at the
+       mirror's output, the output cascode of the 5:1 mirror (acc_cell). Their gates
+       swing between ground and vsteer, a replica of vcasn behind a source follower in
+       phase_gen, through NMOS-only drivers (``notes/steering-drive.md``). The
+       half-size dummies stay, driven by the complements.
+     - charge, three sink currents a level extrapolated to zero, a 50 aC check reading
+       back within 0.3 aC: -10.0, -0.2 and -3.6 aC at tt, -10.2, -0.8 and -1.8 aC at
+       ss_cold, +26.0, +26.3 and -7.6 aC at ff_hot. Unmet at ff_hot, where SW0's
+       leakage adds about 36 aC a period (``notes/vc-leakage.md``).
+   * - W2
+     - serious
+     - The converter's equivalent offset averaged -1.19 mV at tt, and a constant offset
+       V leaves about 704 V dB at 10 mV after calibration.
+     - The charge per pulse fell with W1, the transducer's output cascode moved into the
+       steering pair, and the comparator's trip level is measured at each corner.
+       The breakdown below is taken from the block benches, each term referred to vc.
+     - offset without mismatch: 0.070 mV at tt, 0.111 mV at ss_cold, 0.173 mV at
+       ff_hot; below 0.2 mV at every corner, above the plan's 0.1 mV. Terms at tt,
+       ss_cold and ff_hot: charge per pulse at 10 mV -0.016, -0.023 and +0.027 mV;
+       transducer zero (transducer_dc, vos_total_uv) -0.002, -0.012 and -0.030 mV;
+       comparator trip (cmp_trip) -0.0005, -0.010 and +0.165 mV. The rest is the
+       follower's share through the park and the steering overlap, which no block
+       bench isolates.
+   * - W3
+     - serious
+     - The equivalent offset had a sigma of 3.62 mV over 30 samples; the transducer
+       amplifier's 20 um2 pair and 4 um2 loads alone gave more than 1 mV.
+     - Shares were measured block by block over the same 30 seeds: transducer
+       amplifier 1.9 mV (transducer_dc, vos_uv), comparator trip 0.51 mV (cmp_trip, the
+       StrongARM 0.48 mV and the preamp 0.53 mV, partly cancelling). A 160/2 pair with
+       8/8 loads took the amplifier to 0.38 mV on its own bench but moved the
+       converter's offset to 12.7 mV, and larger StrongARM devices moved its
+       systematic trip at ff_hot to 0.83 mV, so both cells stay as they were. No fix yet.
+     - offset, 30 samples at tt: sigma 2.34 mV (decay asymptote 2.28 mV, comparator
+       trip 0.57 mV), mean 0.01 mV; unmet (limit 1.2 mV), listed in
+       ``signoff/pending``.
+   * - W4
+     - serious
+     - CI cost: about 7,000 converter clock periods at about 440 accepted and 175
+       rejected time points a period at tt (100 mV conversion at tt on the tree before
+       this review, ``rusage all``), and CI may run on two cores.
+     - The 11-tap make-before-break chain of phase_gen is one slow inverter and a
+       cross-coupled NOR pair. conv_fast runs 249 and 251 ns only, transfer takes six
+       of its seven inputs at 100 mV or above, the offset bench finds the comparator's
+       trip by 13 bisection decisions, and the converter runs use reltol 5e-4, which
+       gave the same codes as 2e-4 at 1.0 V, 100 mV and 10 mV at tt. conv.tcl prints
+       each run's clock periods and accepted time points.
+     - conv_fine at tt: 268 accepted time points a period (unmet, 200); clock periods of
+       CI in the README. The time points stand in ``signoff/pending``.
+   * - W5
+     - serious
+     - The sign-off configuration listed the thin parents follower and transducer beside
+       their parts, and a listed parent hides its child's layout.
+     - Only leaf cells are listed. follower and transducer are included by
+       julmon_core.sp and by the decks that use them.
+     - ``signoff/julmon.toml``; every bench of the sign-off run.
+   * - W6
+     - minor
+     - Thin margins: tconv_fine 248.0 us at ss_cold, step_fast 0.976 dB at ff_hot,
+       tconv_fast 58.5 us at ss_cold, step_fine 0.229 dB at ff_hot; the fine step at tt
+       sat at 0.135 dB, off the centre of its window.
+     - The steps are now read from unrounded counts (W9), the fine step at tt is
+       0.1391 dB, on the window's centre, and the README's table gives each margin. The
+       fast step reads 0.581 dB at tt, 1.4% above the centre of its window, from the
+       251 ns pulse.
+     - conv_fine and conv_fast: tconv_fine 236 us at ss_cold (5.6% margin), step_fine
+       0.235 dB at ff_hot (6.2%), tconv_fast 57.5 us at ss_cold (4.2%), step_fast
+       0.986 dB at ff_hot (1.4%); all met.
+   * - W7
+     - serious
+     - Mirror mismatch bends the curve: a mirror unit's gm/Id falls from about 29 per volt
+       at 10 mV to about 14 near U0, so a pair's threshold difference changes the step
+       between decades, and no calibration point removes it.
+     - transducer_dc prints each sample's sink ratio at 10 mV, 100 mV and 1.12 V in
+       both modes and the calibrated error at 10 mV from the count integral. Larger
+       units trade this error against the lag, because the mirror gates are driven by
+       the signal current (``notes/transducer-mirror-mismatch.md``). No fix yet.
+     - transducer_dc, 30 samples at tt: calibrated error sigma 0.68 dB fine and 0.34 dB
+       fast, fine ratio sigma 5.2% at 1.12 V; unmet (0.1 dB and 1%), listed in
+       ``signoff/pending``. 12/8 and 80/2 units met both at a lag of 3.0 us.
+   * - W8
+     - serious
+     - cmp_noise drove the preamp from an ideal source and left out the follower's noise,
+       which by estimate would take ff_hot from 46.3 uV to 58 to 69 uV.
+     - cmp_noise drives inp from follower_amp in unity gain and prints the follower's
+       share and the StrongARM's estimate (its input noise over the preamp's gain). The
+       follower was not changed: three redesigns traded noise for margin
+       (``notes/follower-noise.md``).
+     - cmp_noise: 58.3 uV at tt, 41.0 uV at ss_cold, 85.9 uV at ff_hot, the follower's
+       share 48.8, 34.5 and 72.3 uV; unmet at ff_hot, listed in ``signoff/pending``.
+   * - W9
+     - minor
+     - The steps were read from whole codes; at ff_hot the fast span is 41 codes, so one
+       code is 2.4% of the step, more than the row's margin.
+     - Both steps come from the unrounded counts; the code figures are printed beside
+       them.
+     - conv_fast at ff_hot: 0.9857 dB from counts against 0.9756 dB from codes at
+       251 ns; met.
+   * - W10
+     - minor
+     - The phases bench held run low until after its only precharge, so no pulse ended
+       as pre rose and p0_glitch read 0 with or without the gate of D3.
+     - phases drives pre and run as julmon_ctrl does, over two conversions of three
+       pulses, and measures the steering overlap at both edges, the pulse width and the
+       time from the last pulse's end to p0 rising. These are now rows of the project's
+       own configuration.
+     - phases: overlap 0.22 ns on and 0.33 to 0.35 ns off, pulse width within 0.3 ns
+       of the clk high time, SW0 0.68 to 0.89 ns after the last pulse, at tt, ss_cold
+       and ff_hot; met.
+   * - W11
+     - serious
+     - The unrounded count interpolated the preamp's zero crossing and accepted a
+       crossing up to one step outside the trip step, so the StrongARM's offset and
+       kickback never reached err_10mv_db.
+     - conv.tcl first bisects the preamp output at which the follower, preamp,
+       StrongARM and SR latch trip at the same corner, and caldb interpolates about that
+       level. A crossing more than 0.2 mV of preamp output (about 10 uV at the input)
+       outside the trip step fails the run. The first sign-off of the strict check
+       stopped conv_fast at ss_cold on a crossing 0.08 mV outside, 0.009 of a step.
+     - ``tests/caldb.test``; trip level -0.052 to -0.070 mV at tt and -0.019 to
+       -0.032 mV at ss_cold at the preamp output.
