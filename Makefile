@@ -53,7 +53,7 @@ CROSSING_BENCHES := phases charge leak transducer_dc stab_transducer stab_follow
 
 crossings: $(CROSSING_CORNERS:%=build/crossings/%.txt)
 	@mkdir -p runs
-	cat $^ > runs/crossings.txt
+	{ echo "# written by make crossings: signoff sim benches/crossings.toml BENCH --corner CORNER"; cat $^; } > runs/crossings.txt
 
 build/crossings/%.txt: all FORCE
 	@mkdir -p build/crossings

@@ -69,8 +69,8 @@ First review
        charge, leakage, ratio flatness, lag).
      - conv_fine at every corner, err_10mv_db as the worst over quantisation phases
        (second review, S2): -1.10 dB at tt, -1.64 dB at ss_cold and -0.70 dB at ff_hot
-       before W1; now -0.140, -0.087 and -0.235 dB, met on the schematic. The row asks
-       for the extracted core, which is not drawn yet.
+       before W1; now +0.276, -0.087 and -0.235 dB in the sign-off run of CI, met on
+       the schematic. The row asks for the extracted core, which is not drawn yet.
    * - R6
      - serious
      - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
@@ -132,8 +132,8 @@ Second review
        decisions around each trip, and err_10mv_db is the worst calibrated code error
        over every quantisation phase (``caldb::worst_phase_db``).
      - ``tests/caldb.test`` (known answers, both signs); conv_fine prints err_10mv_db,
-       err_10mv_code_db and err_10mv_cont_db; at tt the worst phase reads -0.140 dB
-       against +0.139 dB at the phase that ran; met on the schematic (see R5).
+       err_10mv_code_db and err_10mv_cont_db; at tt the worst phase reads +0.276 dB in
+       the sign-off run of CI; met on the schematic (see R5).
    * - S3
      - serious
      - ff_hot, fast, U0, parked: the follower's output stage keeps 11 uA of 30 uA and the
@@ -312,8 +312,10 @@ the fix, one bench at one corner, unless another run is named.
        trip by 13 bisection decisions, and the converter runs use reltol 5e-4, which
        gave the same codes as 2e-4 at 1.0 V, 100 mV and 10 mV at tt. conv.tcl prints
        each run's clock periods and accepted time points.
-     - conv_fine at tt: 268 accepted time points a period (unmet, 200); clock periods of
-       CI in the README. The time points stand in ``signoff/pending``.
+     - Sign-off run of CI: 3,561 converter clock periods (conv_fine 1,491, conv_fast
+       523, transfer 759, offset 789), 17.2 minutes of wall time on eight cores, and
+       269 accepted time points a period at tt (unmet, 200), which stands in
+       ``signoff/pending``.
    * - W5
      - serious
      - The sign-off configuration listed the thin parents follower and transducer beside
@@ -327,12 +329,12 @@ the fix, one bench at one corner, unless another run is named.
        tconv_fast 58.5 us at ss_cold, step_fine 0.229 dB at ff_hot; the fine step at tt
        sat at 0.135 dB, off the centre of its window.
      - The steps are now read from unrounded counts (W9), the fine step at tt is
-       0.1391 dB, on the window's centre, and the README's table gives each margin. The
-       fast step reads 0.581 dB at tt, 1.4% above the centre of its window, from the
-       251 ns pulse.
-     - conv_fine and conv_fast: tconv_fine 236 us at ss_cold (5.6% margin), step_fine
-       0.235 dB at ff_hot (6.2%), tconv_fast 57.5 us at ss_cold (4.2%), step_fast
-       0.986 dB at ff_hot (1.4%); all met.
+       0.1390 dB, on the window's centre, and the README's table gives each margin. The
+       fast step reads 0.580 dB at tt, 1.3% above the centre of its window, from the
+       251 ns pulse, and was not moved.
+     - conv_fine and conv_fast in the sign-off run of CI: tconv_fine 236 us at ss_cold
+       (5.6% margin), step_fine 0.234 dB at ff_hot (6.3%), tconv_fast 58.0 us at
+       ss_cold (3.3%), step_fast 0.985 dB at ff_hot (1.5%); all met, still thin.
    * - W7
      - serious
      - Mirror mismatch bends the curve: a mirror unit's gm/Id falls from about 29 per volt
@@ -361,8 +363,8 @@ the fix, one bench at one corner, unless another run is named.
        code is 2.4% of the step, more than the row's margin.
      - Both steps come from the unrounded counts; the code figures are printed beside
        them.
-     - conv_fast at ff_hot: 0.9857 dB from counts against 0.9756 dB from codes at
-       251 ns; met.
+     - conv_fast at ff_hot: 0.985 dB from counts against 0.976 dB from codes at
+       251 ns in the sign-off run of CI; met.
    * - W10
      - minor
      - The phases bench held run low until after its only precharge, so no pulse ended

@@ -12,9 +12,11 @@ fast steps (about 0.57 dB).
 The technique is charge accumulation with impulse feedback, after Z. Mychuda et al.,
 "Logarithmic ADC with Accumulation of Charge and Impulse Feedback – Construction,
 Principle of Operation and Dynamic Properties", Section II and Fig. 1. Here the
-transducer's output is steered onto the capacitor during each pulse and parked on the
-follower's output between pulses, so its current never stops and the sink node never
-floats.
+transducer's output current is steered onto the capacitor during each pulse and parked on
+the follower's output between pulses, so it never stops and the sink node never floats.
+The steering pair (SW1 and SW2) is a pair of saturated NMOS devices that also form the
+output cascode of the transducer's mirror, so SW1 switches no conducting channel between
+vc and the sink.
 
 ## Block diagram
 
@@ -26,25 +28,25 @@ floats.
    |   acc_cell            (x1)          |    |                  ^ clk_cmp
    |   40 pF to vcm                      |    +--> transducer in
    |                                     |
-   |   SW1 (pulse)        SW2 (park)     |
-   +---o--------- sink ------o-----------+
+   |   SW1 (steer)        SW2 (park)     |
+   +---||-------- sink ------||----------+
                    ^
-                   +---- transducer sink, k (vf - vcm) / R
+                   +---- transducer mirror output, k (vf - vcm) / R
 
-   clk, run, pre, fast --> level_up --> phase_gen --> p0 p1 p2, complements, clk_cmp
+   clk, run, pre, fast --> level_up --> phase_gen --> p0 p1 p2 (steering gates at vsteer), complements, clk_cmp
 ```
 
 | cell | function |
 |---|---|
-| acc_cell | 40 pF cap_cmim array on vcm, SW0 from u0, SW1 and SW2 with half-size dummies |
+| acc_cell | 40 pF cap_cmim array on vcm, SW0 from u0, the SW1 and SW2 steering pair with half-size dummies |
 | follower | PMOS-input two-stage Miller op-amp in unity gain (follower_amp inside) |
-| transducer | regulated NMOS into rhigh segments to vcm, mode switch, cascode mirrors of ratio 1/5 (transducer_amp and transducer_path inside) |
+| transducer | regulated NMOS into rhigh segments to vcm, mode switch, PMOS cascode mirror and 5:1 NMOS mirror whose output cascode is the steering pair (transducer_amp and transducer_path inside) |
 | preamp | PMOS pair with rhigh loads and cap_cmim band-limiting loads |
 | strongarm | StrongARM latch with PMOS inputs and output inverters |
 | sr_latch | NAND latch that holds the decision through reset |
 | level_up | VDDL to VDD shifter with its own input inverter on vddl |
 | level_down | VDD to VDDL inverter for the decision |
-| phase_gen | make-before-break drive of SW1 and SW2, SW0 drive, clk_cmp |
+| phase_gen | one slow stage behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive, clk_cmp |
 | bias | mirrors the 10 uA reference into every bias current and cascode voltage |
 | julmon_core | analog top (cells/julmon_core.sp) |
 | julmon_ctrl | conversion control, rtl/julmon_ctrl.sv |
@@ -74,44 +76,89 @@ N + 1 clock periods from the start of its precharge to valid.
 ## Results
 
 Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted.
-Each comes from the bench named in the last sign-off run (`make test` on a clean clone),
-whose full table is written to build/signoff/julmon/spec/table.md. Unmet rows stand in
-signoff/pending with their reasons.
+Each comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run` made on
+a clean clone beside a copy of shared/ (signoff 1.6c, SIGNOFF OPEN), whose full table is in
+build/signoff/julmon/spec/table.md. The margin is the worst corner's distance to the
+limit, as a share of the limit. Unmet rows stand in signoff/pending with their reasons.
 
-| row | limit | tt | ss_cold | ff_hot | bench | status |
-|---|---|---|---|---|---|---|
-| function_typ, fit error of seven codes | at most 1.0 dB | 0.28 (see below) | | | transfer | met |
-| function, decade ratio | 0.9 to 1.1 | 1.048 | 1.082 | 1.035 | conv_fine | met |
-| error_10mv, worst phase | +-0.5 dB | -1.10 | -1.64 | -0.70 | conv_fine | unmet |
-| step_fine | at most 0.25 dB | 0.135 | 0.083 | 0.229 | conv_fine | met |
-| step_fast, worst of 249 to 251 ns | at most 1.0 dB | 0.571 | 0.357 | 0.976 | conv_fast | met |
-| tconv_fine | at most 250 us | 153.0 | 248.0 | 90.5 | conv_fine | met |
-| tconv_fast, worst of 249 to 251 ns | at most 60 us | 37.0 | 58.5 | 22.0 | conv_fast | met |
-| cmp_noise | at most 60 uV | 31.8 | 22.2 | 46.3 | cmp_noise | met |
-| offset, sigma of 30 samples | at most 1.2 mV | 3.62 | | | offset | unmet |
-| pm_follower | at least 60 deg | 86.1 | 106.5 | 71.6 | stab_follower | met |
-| pm_transducer | at least 60 deg | 69.0 | 73.8 | 64.1 | stab_transducer | met |
-| idd_fine | at most 250 uA | 185.4 | | | conv_fine | met |
-| model_agree, model_mismatch | | | | | model, model_mc | not built |
-| logic and flow rows | | | | | logic, flow | not built |
+| row | limit | tt | ss_cold | ff_hot | margin | bench | status |
+|---|---|---|---|---|---|---|---|
+| function_typ, fit error of seven codes | at most 1.0 dB | 0.069 | | | 93% | transfer | met |
+| function, decade ratio | 0.9 to 1.1 | 0.993 | 0.996 | 1.000 | 0.093 | conv_fine | met |
+| error_10mv, worst phase | +-0.5 dB | +0.276 | -0.087 | -0.235 | 45% | conv_fine | met on the schematic; the row asks for the extracted core |
+| step_fine, from counts | at most 0.25 dB | 0.1390 | 0.0871 | 0.2344 | 6.3% | conv_fine | met |
+| step_fast, from counts, worst of 249 and 251 ns | at most 1.0 dB | 0.580 | 0.362 | 0.985 | 1.5% | conv_fast | met |
+| tconv_fine | at most 250 us | 148.0 | 236.0 | 88.0 | 5.6% | conv_fine | met |
+| tconv_fast, worst of 249 and 251 ns | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | conv_fast | met |
+| cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
+| offset, sigma of 30 samples | at most 1.2 mV | 2.34 | | | | offset | unmet |
+| pm_follower | at least 60 deg | 85.5 | 105.7 | 71.1 | 18% | stab_follower | met |
+| pm_transducer | at least 60 deg | 69.0 | 73.8 | 64.1 | 6.8% | stab_transducer | met |
+| idd_fine | at most 250 uA | 191.7 | | | 23% | conv_fine | met |
+| sink_ratio_fine (own row) | 0.198 to 0.202 | 0.2004 | 0.2004 | 0.2007 | 0.63% | transducer_dc | met |
+| sink_ratio_fast (own row) | 0.198 to 0.202 | 0.2009 | 0.2006 | 0.2017 | 0.14% | transducer_dc | met |
+| overlap_on, overlap_off (own rows) | 0 to 2 ns | 0.22, 0.34 | 0.22, 0.35 | 0.22, 0.33 | | phases | met |
+| pulse_width (own row) | +-0.5 ns | -0.337 | +0.066 | -0.374 | 25% | phases | met |
+| precharge_gap (own row) | at least 0 ns | 0.80 | 0.89 | 0.68 | | phases | met |
+| model_agree, model_mismatch | | | | | | model, model_mc | not built |
+| logic and flow rows | | | | | | logic, flow | not built |
 
-The converter's equivalent offset averages -1.19 mV over the 30 offset samples at tt,
-mostly the net charge that SW1 leaves on vc every pulse
-(doc/design_review.rst, D1). It is what moves the 10 mV reading by about 1 dB.
+The sink ratio margins are the distance to the nearer bound as a share of 1/5. At tt the
+fine step sits at the centre of its window (0.133 to 0.146 dB); the fast step reads
+0.580 dB at 251 ns, 1.3% above the centre of its window (0.563 to 0.584 dB).
 
-The function_typ figure is caldb's fit of the seven codes 8, 51, 109, 153, 198, 258 and
-305 at 1.0, 0.5, 0.2, 0.1, 0.05, 0.02 and 0.01 V. In the last sign-off run transfer hit
-its old 40-minute time-out during its 10 mV conversion, after the first six codes; the 10
-mV code is the one conv_fine's identical 10 mV run gave at tt in the same sign-off run.
-transfer now has 100 minutes.
+The project's own configuration adds rows for the budgets that the specification's
+rows depend on: the fine and fast sink ratios at U0 within 1% of 1/5 (transducer_dc), and
+the steering pair's timing (phases): make-before-break overlap of 0 to 2 ns at both
+edges, the pulse within 0.5 ns of the clk high time, and SW0 closing only after the last
+pulse. One planted fault (tests/faults/mirror_unit_width.patch, a fine-mode mirror unit
+drawn 5 um wide) must fail the sink_ratio_fine row.
 
-A converter run at reltol 2e-4 takes about 2.4 s a clock period at tt with eight runs
-sharing the machine, so the 10 mV fine conversion at tt takes about 12 minutes and
-conv_fine at ss_cold about half an hour. The first whole-converter run, before the
-time-step fix in notes/xspice-time-step.md, took 6.5 s a clock period. The last whole
-CI run on eight cores stopped after 40 minutes on transfer's time-out, with every other
-bench done and every other miss on the pending list; transfer alone takes about 52
-minutes, so CI takes about an hour, above the 30 minutes it aims at.
+The block benches that no row uses were run one bench at one corner, `signoff sim
+signoff/julmon.toml BENCH --corner CORNER`, on the tree of the results above:
+
+| bench | figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|---|
+| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC) | -10.0, -0.2, -3.6 | -10.2, -0.8, -1.8 | +26.0, +26.3, -7.6 | 20, unmet at ff_hot |
+| leak | leakage onto vc at 10 mV (pA) | 0.45 | 0.06 | 72.6 | 20, unmet at ff_hot |
+| cmp_trip | comparator's systematic trip (mV) | -0.0005 | -0.010 | +0.165 | 0.05, unmet at ff_hot |
+| transducer_dc | sink ratio flatness, fine (%) | 0.20 | 0.17 | 0.67 | 0.2, unmet at ff_hot |
+| transducer_dc | lag at 10 mV (us) | 0.25 | 0.26 | 0.33 | 0.15, unmet |
+| offset, no mismatch | equivalent offset (mV) | 0.070 | 0.111 | 0.173 | 0.1, unmet at ss_cold and ff_hot |
+
+The charge, leak and offset figures of this table were run before the pulse-width change
+of notes/pulse-width-crossing.md. Across it, the crossing runs moved the charge by at most
+0.32 aC, the leak bench has no pulse, and the 30-sample offset of the sign-off run matches
+the earlier run to 0.01%. Over 30 fixed-seed samples at tt,
+transducer_dc gives the transducer amplifier an offset sigma of 1.9 mV, and the sink
+ratio's mismatch a calibrated error at 10 mV with a sigma of 0.68 dB in fine mode; cmp_trip
+gives the comparator's trip point a sigma of 0.51 mV. These are the shares behind the
+offset row (doc/design_review.rst, W3 and W7).
+
+`make crossings` ran each block's shortest bench at the corners where the ranges cross
+(ss transistors at 3.6 V and -40 C; ff at 3.0 V and 85 C; ff with wcs passives at 3.0 V
+and -40 C; ss with bcs passives at 3.6 V and 85 C). Its record is runs/crossings.txt. Every
+block kept working there; cmp_noise misses 60 uV at three of them and the leakage on vc
+reads 32.4 pA at ff, 3.0 V and 85 C, both listed in signoff/pending.
+
+## CI cost
+
+The whole of CI simulates 3,561 converter clock periods: conv_fine 1,491 (469 at tt,
+739 at ss_cold, 284 at ff_hot), conv_fast 523 (165, 253 and 104), transfer 759 at tt, and
+offset 789 (30 samples of 26.3 periods). Each converter bench also runs a short block run
+of the follower, preamp, StrongARM and SR latch that bisects the latch's trip level, 30.4
+periods of that block for each input level (669 in all). A converter clock period costs
+269 accepted time points at tt (conv_fine at tt, reltol 5e-4), above the 200 aimed at;
+that figure stands in signoff/pending. The counts are the periods_total and
+points_per_period figures that benches/conv.tcl prints for each run (ngspice's `rusage
+all`), and the offset deck's 13.15 us a sample.
+
+`CI=true /usr/bin/time bash .ci/run` with an empty HOME, on a clean clone on this
+machine's eight cores, took 1,032 s of wall time (17.2 minutes) and 5,340 s of CPU time.
+The longest single run is conv_fine at ss_cold, about 19 minutes with the machine full,
+so on two cores CI should take about 45 to 50 minutes; that was not measured. Every bench
+has a time-out of at least twice its time with the machine full (conv_fine and transfer
+60 minutes, conv_fast 30, the block benches signoff's default of 30).
 
 ## Use
 
@@ -120,7 +167,8 @@ minutes, so CI takes about an hour, above the 30 minutes it aims at.
 | `make` | compiles the control logic for d_cosim and checks that it synthesises |
 | `make demo` | converts 100 mV at tt and prints the code and its dB value |
 | `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
-| `make charge` | net charge per pulse on vc at every corner (about 16 minutes a corner), written to runs/charge.txt |
+| `make charge` | net charge per pulse on vc at every corner (about 9 minutes a corner), written to runs/charge.txt |
+| `make -j4 crossings` | each block's shortest bench at the four crossings of the ranges, written to runs/crossings.txt, failures too |
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus
 libraries, Icarus Verilog, Yosys with read_slang, Tcl 8.6 with tcltest, the IHP SG13G2
@@ -134,9 +182,10 @@ means that every failing item stands in signoff/pending with its reason.
 |---|---|
 | cells/ | one SPICE subcircuit per block, julmon_core.sp as the analog top |
 | rtl/ | julmon_ctrl.sv |
-| benches/ | ngspice decks, the converter runner conv.tcl and the d_cosim wrapper |
+| benches/ | ngspice decks, the converter runner conv.tcl, the d_cosim wrapper, and crossings.toml, the configuration of `make crossings` |
 | tools/ | caldb.tcl, calibrated dB error from codes |
 | signoff/ | julmon.toml, the locked julmon.limits.toml, pending |
-| tests/ | tcltest suites and their cases |
+| tests/ | tcltest suites, their cases, and faults/ with the planted fault |
+| runs/ | records of the longer make targets |
 | doc/ | design review |
 | notes/ | one note per design failure, with its cause and fix |
