@@ -269,7 +269,8 @@ the fix, one bench at one corner, unless another run is named.
        mirror's output, the output cascode of the 5:1 mirror (acc_cell). Their gates
        swing between ground and vsteer, a replica of vcasn behind a source follower in
        phase_gen, through NMOS-only drivers (``notes/steering-drive.md``). The
-       half-size dummies stay, driven by the complements.
+       half-size dummies stay, driven by the complements. acc_cell's ports lose vdd,
+       which nothing in it uses now, and phase_gen's gain vcasp for the replica.
      - charge, three sink currents a level extrapolated to zero, a 50 aC check reading
        back within 0.3 aC: -10.0, -0.2 and -3.6 aC at tt, -10.2, -0.8 and -1.8 aC at
        ss_cold, +26.0, +26.3 and -7.6 aC at ff_hot. Unmet at ff_hot, where SW0's
