@@ -3,9 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all rtl synth test tcltest signoff demo charge crossings clean FORCE
+.PHONY: all rtl synth layout plots test tcltest signoff demo charge crossings clean FORCE
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: build/julmon_ctrl.vvp
 
@@ -20,6 +20,26 @@ build/julmon_ctrl.synth.v: rtl/julmon_ctrl.sv
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/julmon_ctrl.synth.log \
 		-p "read_slang $<; synth -top julmon_ctrl; check -assert; write_verilog -noattr $@"
+
+# the drawn core: one Magic run draws every cell, checks it with Magic's own DRC and writes
+# its GDS; the rhigh implant layers that Magic leaves out are added afterwards
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := acc_cell transducer_amp transducer_path
+layout: build/gds/drawn.stamp
+
+build/gds/drawn.stamp: layout/julmon_core.tcl layout/rhigh_layers.py
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/julmon_core.tcl > magic.log 2>&1 \
+		|| { tail -n 30 magic.log; exit 1; }
+	for cell in transducer_amp transducer_path; do $(PYTHON_EXE) layout/rhigh_layers.py build/gds/$$cell.gds || exit 1; done
+	touch $@
+
+# the layout picture in doc/, from the GDS just built
+plots: doc/core_layout.png
+
+doc/core_layout.png: layout/plot_layout.py build/gds/drawn.stamp
+	$(PYTHON_EXE) layout/plot_layout.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ \
+		$(DRAWN:%=build/gds/%.gds)
 
 test: all
 	@set -o pipefail; status=0; passed=0; failed=0; \

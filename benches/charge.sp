@@ -1,4 +1,7 @@
 charge: net charge per pulse on the accumulation capacitor
+.include ../cells/bias.sp
+.include ../cells/level_up.sp
+.include ../cells/phase_gen.sp
 
 .param level=0.51 isink=26n inject=0
 
@@ -25,7 +28,7 @@ xlclk clkl clk clkb vddl vdd 0 level_up
 xlpre prel pre preb vddl vdd 0 level_up
 xlrun runl run runb vddl vdd 0 level_up
 
-xpg clk run pre vcasp p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
+xpg clk run pre vcasp u0 p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
 * strongarm clock input
 ccmp clk_cmp 0 50f
 * wiring between the blocks

@@ -15,14 +15,12 @@ vlpre ib_pre 0 2
 * vc held by a source, whose current is the leakage
 vvc vc 0 1.62
 
-* pause: sw0 and sw1 off, sw2 carrying the sink current, dummies at their complements;
-* gate levels from the bench at the phase generator's levels
-vp0 p0 0 0
-vp0b p0b 0 {vdd}
-vp1 p1 0 0
-ep1b p1b 0 vcasn 0 1
-ep2 p2 0 vcasn 0 1
-vp2b p2b 0 0
+* pause: sw0 and sw1 off, sw2 carrying the sink current, dummies at their complements,
+* from the phase generator itself with clk low and run high
+vclk clk 0 0
+vrun run 0 {vdd}
+vpre pre 0 0
+xpg clk run pre vcasp u0 p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
 
 xacc vc u0 sink park vcm p0 p0b p1 p1b p2 p2b 0 acc_cell
 epark park 0 vc 0 1
@@ -44,6 +42,7 @@ meas dc vc_leak_pa max size
 meas dc leak_10mv_pa find leak at=0.51
 meas dc leak_100mv_pa find leak at=0.6105
 meas dc leak_1v12_pa find leak at=1.62
-print vc_leak_pa leak_10mv_pa leak_100mv_pa leak_1v12_pa
+let p0b_off = v(p0b)[0]
+print vc_leak_pa leak_10mv_pa leak_100mv_pa leak_1v12_pa p0b_off
 .endc
 .end

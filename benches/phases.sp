@@ -27,7 +27,7 @@ xlclk clkl clk clkb vddl vdd 0 level_up
 xlpre prel pre preb vddl vdd 0 level_up
 xlrun runl run runb vddl vdd 0 level_up
 
-xpg clk run pre vcasp p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
+xpg clk run pre vcasp u0 p0 p0b p1 p1b p2 p2b clk_cmp vdd 0 phase_gen
 * strongarm clock input
 ccmp clk_cmp 0 50f
 * wiring between the blocks

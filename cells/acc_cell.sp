@@ -1,15 +1,40 @@
 .subckt acc_cell vc u0 sink park vcm p0 p0b p1 p1b p2 p2b vss
 
-* 40 pf unit array
-* 57.7 um squares give 5.0 pf each with the fringe
-xc1 vc vcm cap_cmim w=57.7u l=57.7u
-xc2 vc vcm cap_cmim w=57.7u l=57.7u
-xc3 vc vcm cap_cmim w=57.7u l=57.7u
-xc4 vc vcm cap_cmim w=57.7u l=57.7u
-xc5 vc vcm cap_cmim w=57.7u l=57.7u
-xc6 vc vcm cap_cmim w=57.7u l=57.7u
-xc7 vc vcm cap_cmim w=57.7u l=57.7u
-xc8 vc vcm cap_cmim w=57.7u l=57.7u
+* 40 pf unit array, 8 by 4
+* the layout generator draws at most 30 um a side, so 28.82 um squares give
+* 1.2505 pf each with the fringe, 40.016 pf in all
+xc1 vc vcm cap_cmim w=28.82u l=28.82u
+xc2 vc vcm cap_cmim w=28.82u l=28.82u
+xc3 vc vcm cap_cmim w=28.82u l=28.82u
+xc4 vc vcm cap_cmim w=28.82u l=28.82u
+xc5 vc vcm cap_cmim w=28.82u l=28.82u
+xc6 vc vcm cap_cmim w=28.82u l=28.82u
+xc7 vc vcm cap_cmim w=28.82u l=28.82u
+xc8 vc vcm cap_cmim w=28.82u l=28.82u
+xc9 vc vcm cap_cmim w=28.82u l=28.82u
+xc10 vc vcm cap_cmim w=28.82u l=28.82u
+xc11 vc vcm cap_cmim w=28.82u l=28.82u
+xc12 vc vcm cap_cmim w=28.82u l=28.82u
+xc13 vc vcm cap_cmim w=28.82u l=28.82u
+xc14 vc vcm cap_cmim w=28.82u l=28.82u
+xc15 vc vcm cap_cmim w=28.82u l=28.82u
+xc16 vc vcm cap_cmim w=28.82u l=28.82u
+xc17 vc vcm cap_cmim w=28.82u l=28.82u
+xc18 vc vcm cap_cmim w=28.82u l=28.82u
+xc19 vc vcm cap_cmim w=28.82u l=28.82u
+xc20 vc vcm cap_cmim w=28.82u l=28.82u
+xc21 vc vcm cap_cmim w=28.82u l=28.82u
+xc22 vc vcm cap_cmim w=28.82u l=28.82u
+xc23 vc vcm cap_cmim w=28.82u l=28.82u
+xc24 vc vcm cap_cmim w=28.82u l=28.82u
+xc25 vc vcm cap_cmim w=28.82u l=28.82u
+xc26 vc vcm cap_cmim w=28.82u l=28.82u
+xc27 vc vcm cap_cmim w=28.82u l=28.82u
+xc28 vc vcm cap_cmim w=28.82u l=28.82u
+xc29 vc vcm cap_cmim w=28.82u l=28.82u
+xc30 vc vcm cap_cmim w=28.82u l=28.82u
+xc31 vc vcm cap_cmim w=28.82u l=28.82u
+xc32 vc vcm cap_cmim w=28.82u l=28.82u
 
 * sw0 from u0, dummy on vc
 * the pmos wells sit on u0, the highest level vc reaches, to avoid the body effect at 1.62 v
@@ -34,7 +59,4 @@ xm1d vc p1b vc vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=65.36u pd=
 xm1s sink p1b sink vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
 xm2s sink p2b sink vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=5.44p ps=65.36u pd=32.68u
 
-cw_vc vc vss 10f
-cw_sink sink vss 5f
-cw_park park vss 5f
 .ends acc_cell

@@ -8,7 +8,7 @@ xshift_clk clk clk_h clk_hb vddl vdd vss level_up
 xshift_run run run_h run_hb vddl vdd vss level_up
 xshift_pre pre pre_h pre_hb vddl vdd vss level_up
 xshift_fast fast fast_h fast_hb vddl vdd vss level_up
-xphase clk_h run_h pre_h vcasp p0 p0b p1 p1b p2 p2b clk_cmp vdd vss phase_gen
+xphase clk_h run_h pre_h vcasp u0 p0 p0b p1 p1b p2 p2b clk_cmp vdd vss phase_gen
 
 * references
 xbias ibias ib_vf ib_vct ib_pre vcasn vcasp vdd vss bias

@@ -1,4 +1,4 @@
-.subckt phase_gen clk run pre vcasp p0 p0b p1 p1b p2 p2b clk_cmp vdd vss
+.subckt phase_gen clk run pre vcasp u0 p0 p0b p1 p1b p2 p2b clk_cmp vdd vss
 
 * comparator clock
 * 0.6 and 0.5 um lengths on every gate below for the 3.6 v rating
@@ -102,7 +102,18 @@ xmnp0 p0 q0 vss vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd
 xmpp0 p0 q0 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * drives the 40 um pmos and the 4 um nmos dummy of sw0
 xmnp0b p0b y0 vss vss sg13_hv_nmos w=6u l=0.6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpp0b p0b y0 vdd vdd sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmpp0b p0b y0 p0hi vdd sg13_hv_pmos w=12u l=0.5u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* sw0 off level
+* A pmos gate at vdd over a drain at 0.5 v leaks through gate-induced drain leakage at 85 c,
+* so sw0's gate is held one pmos gate-source voltage above u0 instead.
+* 2.5 ua, as xmpl
+xmph p0hi vcasp vdd vdd sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* source follower from u0 in its own well; u0 carries no current
+xmpf vss u0 p0hi p0hi sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 pf carries the p0b edge with about 0.2 v of sag
+xcp1 p0hi vss cap_cmim w=25.8u l=25.8u
+xcp2 p0hi vss cap_cmim w=25.8u l=25.8u
 
 cw_clkn clkn vss 3f
 cw_clkd clkdb vss 3f
@@ -120,6 +131,7 @@ cw_vrep vrep vss 2f
 cw_vsteer vsteer vss 10f
 cw_y0 y0 vss 3f
 cw_q0 q0 vss 3f
+cw_p0hi p0hi vss 5f
 cw_clk_cmp clk_cmp vss 10f
 cw_p0 p0 vss 10f
 cw_p0b p0b vss 10f

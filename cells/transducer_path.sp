@@ -14,7 +14,8 @@ xr6 r5 r6 vss rhigh w=1u l=6.3u b=0
 xr7 r6 r7 vss rhigh w=1u l=6.3u b=0
 xr8 r7 r8 vss rhigh w=1u l=6.3u b=0
 * quarter segment sets the fine to fast ratio of 4.12
-xr9 r8 vcm vss rhigh w=1u l=1.575u b=0
+* drawn at l 1.58 um, because the generator centres the body and so keeps its length on a 10 nm grid
+xr9 r8 vcm vss rhigh w=1u l=1.58u b=0
 * mode switch at the vcm end; w for about 70 ohm at vgs 2.8 v
 xms rm fast vcm vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 
@@ -61,11 +62,9 @@ xmhp nin fastb ninx vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 * holds the fast-mode units off in fine mode
 xmhd ninx fastb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-cw_ga ga vss 5f
-cw_src src vss 5f
-cw_dp dp vss 5f
-cw_dpx dpx vss 3f
-cw_nin nin vss 5f
-cw_ninx ninx vss 3f
-cw_sink sink vss 5f
+* dummies at both ends of the mirror arrays and of the resistor string, tied off
+xrd_0 vss vss vss rhigh w=1u l=6.3u b=0
+xrd_1 vss vss vss rhigh w=1u l=6.3u b=0
+xmnd vss vss vss vss sg13_hv_nmos w=4u l=1u ng=2
+xmpd vdd vdd vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 .ends transducer_path

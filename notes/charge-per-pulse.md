@@ -30,6 +30,10 @@ Three things were found on the way to this method:
 
 The capacitor that holds vsteer sets the figure at vcm + 10 mV. With 2 pF the effective width there, charge over current, was 250.39 ns at 13 nA, 250.43 ns at 26 nA, 250.05 ns at 51 nA and 249.87 ns at 100 nA (tt), and the parabola through 26, 51 and 100 nA read -20.0 aC (-21.4 aC at ss_cold). With 6 pF every level got worse (-40, -22 and -17 aC at tt), and with 1 pF, whose droop is larger but recovers sooner, it read -10.0 aC. The cell keeps 1 pF. The slow recovery of vsteer during the first tens of ns of each phase, while a sink at a few tens of nA cannot follow its gate, is the likely cause of what remains.
 
+The charge at vcm + 10 mV depends on the shape of the gate edges. A bench that drove the extracted cell from ideal sources, with 3 ns rising and 0.4 ns falling edges through 200 Ohm and the vsteer level from a replica diode, read +25.4 aC at tt where the phase generator's own edges give -10.0 aC. The charge bench of acc_cell's own configuration therefore keeps the phase generator, the bias cell and the level shifters from their schematics as its drive.
+
+Until the off level of SW0 was moved (notes/vc-leakage.md), ff_hot read +26.0 and +26.3 aC at vcm + 10 mV and 100 mV, because SW0's leakage added about 36 aC a period. With the new level the schematic reads -10.0, -0.5 and -1.7 aC at tt, -9.8, -0.5 and +1.0 aC at ss_cold, and -3.0, +2.3 and -5.1 aC at ff_hot (charge, at vcm + 10 mV, 100 mV and 1.12 V).
+
 ## Operating point
 
 The operating point with SW0 closed fails to converge (every node reads nan), so the benches start vc from an initial condition with SW0 open.
