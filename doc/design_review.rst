@@ -30,8 +30,10 @@ First review
      - charge bench at 10 mV, 100 mV and 1.12 V: with the transmission gates -380 to
        -336 aC at tt and up to -487 aC at ff_hot. With the steering pair of W1
        -10.0, -0.2 and -3.6 aC at tt, -10.2, -0.8 and -1.8 aC at ss_cold, and +26.0,
-       +26.3 and -7.6 aC at ff_hot, where SW0's leakage adds about 36 aC a period;
-       unmet at ff_hot (20 aC), listed in ``signoff/pending``.
+       +26.3 and -7.6 aC at ff_hot, where SW0's leakage added about 36 aC a period.
+       With SW0's off level one PMOS gate-source voltage above u0 (phase_gen), -3.0,
+       +2.3 and -5.1 aC at ff_hot on the schematic; met. acc_cell's own configuration
+       holds the 10 mV figure on the extracted cell at every corner (charge_10mv).
    * - R2
      - serious
      - offset row, 30 samples: the follower's offset reached the code with weight 0.84,
@@ -70,7 +72,9 @@ First review
      - conv_fine at every corner, err_10mv_db as the worst over quantisation phases
        (second review, S2): -1.10 dB at tt, -1.64 dB at ss_cold and -0.70 dB at ff_hot
        before W1; now +0.276, -0.087 and -0.235 dB in the sign-off run of CI, met on
-       the schematic. The row asks for the extracted core, which is not drawn yet.
+       the schematic. With the extracted acc_cell, transducer_amp and transducer_path,
+       +0.276 dB at tt and +0.173 dB at ss_cold (single runs of conv_fine); every corner
+       in the README's CI run.
    * - R6
      - serious
      - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
@@ -273,8 +277,10 @@ the fix, one bench at one corner, unless another run is named.
        which nothing in it uses now, and phase_gen's gain vcasp for the replica.
      - charge, three sink currents a level extrapolated to zero, a 50 aC check reading
        back within 0.3 aC: -10.0, -0.2 and -3.6 aC at tt, -10.2, -0.8 and -1.8 aC at
-       ss_cold, +26.0, +26.3 and -7.6 aC at ff_hot. Unmet at ff_hot, where SW0's
-       leakage adds about 36 aC a period (``notes/vc-leakage.md``).
+       ss_cold, +26.0, +26.3 and -7.6 aC at ff_hot, where SW0's leakage added about
+       36 aC a period (``notes/vc-leakage.md``). SW0's off level now tracks u0, and
+       ff_hot reads -3.0, +2.3 and -5.1 aC; met at every corner on the schematic, and
+       charge_10mv of ``signoff/acc_cell.toml`` on the extracted cell.
    * - W2
      - serious
      - The converter's equivalent offset averaged -1.19 mV at tt, and a constant offset
@@ -288,7 +294,10 @@ the fix, one bench at one corner, unless another run is named.
        transducer zero (transducer_dc, vos_total_uv) -0.002, -0.012 and -0.030 mV;
        comparator trip (cmp_trip) -0.0005, -0.010 and +0.165 mV. The rest is the
        follower's share through the park and the steering overlap, which no block
-       bench isolates.
+       bench isolates. With the extracted core the offset bench reads 0.33, 3.02 and 0.37 mV
+       (1.91 mV at ss_cold with only acc_cell extracted), while conv_fine at ss_cold
+       still reads error_10mv +0.173 dB; the cause is not found, and the budget stands
+       in ``signoff/pending``.
    * - W3
      - serious
      - The equivalent offset had a sigma of 3.62 mV over 30 samples; the transducer
@@ -298,10 +307,13 @@ the fix, one bench at one corner, unless another run is named.
        StrongARM 0.48 mV and the preamp 0.53 mV, partly cancelling). A 160/2 pair with
        8/8 loads took the amplifier to 0.38 mV on its own bench but moved the
        converter's offset to 12.7 mV, and larger StrongARM devices moved its
-       systematic trip at ff_hot to 0.83 mV, so both cells stay as they were. No fix yet.
+       systematic trip at ff_hot to 0.83 mV, so both cells stay as they were. A second
+       resize lost its phase margin, and a chopped amplifier (third attempt) gives
+       0.62 mV on the schematic but is not yet drawn or run in conv_fine
+       (``notes/transducer-amp-offset.md``).
      - offset, 30 samples at tt: sigma 2.34 mV (decay asymptote 2.28 mV, comparator
-       trip 0.57 mV), mean 0.01 mV; unmet (limit 1.2 mV), listed in
-       ``signoff/pending``.
+       trip 0.57 mV), mean 0.01 mV on the schematic, and 2.35 mV with the extracted
+       core; unmet (limit 1.2 mV), listed in ``signoff/pending``.
    * - W4
      - serious
      - CI cost: about 7,000 converter clock periods at about 440 accepted and 175
@@ -323,7 +335,10 @@ the fix, one bench at one corner, unless another run is named.
        their parts, and a listed parent hides its child's layout.
      - Only leaf cells are listed. follower and transducer are included by
        julmon_core.sp and by the decks that use them.
-     - ``signoff/julmon.toml``; every bench of the sign-off run.
+     - ``signoff/julmon.toml``; every bench of the sign-off run. acc_cell,
+       transducer_amp and transducer_path now carry layout keys, and their
+       configurations (``signoff/CELL.toml``) pass DRC, LVS, extraction and their own
+       row.
    * - W6
      - minor
      - Thin margins: tconv_fine 248.0 us at ss_cold, step_fast 0.976 dB at ff_hot,

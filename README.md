@@ -38,21 +38,23 @@ vc and the sink.
 
 | cell | function |
 |---|---|
-| acc_cell | 40 pF cap_cmim array on vcm, SW0 from u0, the SW1 and SW2 steering pair with half-size dummies |
+| acc_cell | 40 pF array of 32 cap_cmim units on vcm, SW0 from u0, the SW1 and SW2 steering pair with half-size dummies; drawn |
 | follower | PMOS-input two-stage Miller op-amp in unity gain (follower_amp inside) |
-| transducer | regulated NMOS into rhigh segments to vcm, mode switch, PMOS cascode mirror and 5:1 NMOS mirror whose output cascode is the steering pair (transducer_amp and transducer_path inside) |
+| transducer | regulated NMOS into rhigh segments to vcm, mode switch, PMOS cascode mirror and 5:1 NMOS mirror whose output cascode is the steering pair (transducer_amp and transducer_path inside, both drawn) |
 | preamp | PMOS pair with rhigh loads and cap_cmim band-limiting loads |
 | strongarm | StrongARM latch with PMOS inputs and output inverters |
 | sr_latch | NAND latch that holds the decision through reset |
 | level_up | VDDL to VDD shifter with its own input inverter on vddl |
 | level_down | VDD to VDDL inverter for the decision |
-| phase_gen | one slow stage behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive, clk_cmp |
+| phase_gen | one slow stage behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive with its off level one PMOS gate-source voltage above u0, clk_cmp |
 | bias | mirrors the 10 uA reference into every bias current and cascode voltage |
 | julmon_core | analog top (cells/julmon_core.sp) |
 | julmon_ctrl | conversion control, rtl/julmon_ctrl.sv |
 
 Analog cells are hand-written SPICE on sg13_hv devices for VDD = 3.0 to 3.6 V and
--40 to 85 C. The control logic runs on the 1.2 V core supply and is simulated inside
+-40 to 85 C. acc_cell, transducer_amp and transducer_path are drawn in Magic from the
+kit's device generators by layout/julmon_core.tcl, and every converter bench simulates their
+extraction; the other cells are simulated from their schematics. The control logic runs on the 1.2 V core supply and is simulated inside
 ngspice through d_cosim with Icarus.
 
 ## Interface
@@ -75,8 +77,21 @@ N + 1 clock periods from the start of its precharge to valid.
 
 ## Results
 
-Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted.
-Each comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run` made on
+The drawn core was run through the whole of CI once (`HOME=$(mktemp -d) CI=true bash .ci/run` on
+a clean clone, 39.5 minutes of wall time on eight cores). With the extracted acc_cell,
+transducer_amp and transducer_path, conv_fine reads error_10mv +0.276 dB at tt and +0.173 dB
+at ss_cold, step_fine 0.1387 and 0.0870 dB, tconv_fine 148.5 and 236.5 us; conv_fast reads
+step_fast 0.579 and 0.362 dB, tconv_fast 36.5 and 58.0 us; transfer reads function_typ
+0.060 dB. At ff_hot both converter benches stop on the check that the comparator's crossing
+lies in the trip step, so the converter rows at ff_hot are listed in signoff/pending.
+acc_cell, transducer_amp and transducer_path each signed off (SIGNOFF PASS) in their own
+configurations. That run preceded two changes of the configuration: the mirror_unit_width
+fault moved to transducer_path's configuration, where LVS catches it, and the ff_hot rows
+were added to signoff/pending; the whole of CI was not run again after them.
+
+The table below is the schematic sign-off run of the tree before the drawn core.
+
+Each figure in it comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run` made on
 a clean clone beside a copy of shared/ (signoff 1.6c, SIGNOFF OPEN), whose full table is in
 build/signoff/julmon/spec/table.md. The margin is the worst corner's distance to the
 limit, as a share of the limit. Unmet rows stand in signoff/pending with their reasons.
@@ -164,15 +179,17 @@ has a time-out of at least twice its time with the machine full (conv_fine and t
 
 | command | what it does |
 |---|---|
-| `make` | compiles the control logic for d_cosim and checks that it synthesises |
+| `make` | compiles the control logic for d_cosim, checks that it synthesises, and draws the core (`make layout`, GDS in build/gds) |
+| `make plots` | draws doc/core_layout.png from the GDS (layout/plot_layout.py) |
 | `make demo` | converts 100 mV at tt and prints the code and its dB value |
 | `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
 | `make charge` | net charge per pulse on vc at every corner (about 9 minutes a corner), written to runs/charge.txt |
 | `make -j4 crossings` | each block's shortest bench at the four crossings of the ranges, written to runs/crossings.txt, failures too |
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus
-libraries, Icarus Verilog, Yosys with read_slang, Tcl 8.6 with tcltest, the IHP SG13G2
-kit under PDK_ROOT, and `signoff`, the sign-off command that judges every row of the
+libraries, Icarus Verilog, Yosys with read_slang, Tcl 8.6 with tcltest, Magic and netgen, a Python
+with KLayout's module (PYTHON_EXE; `.ci/run` installs it from PyPI where it is missing),
+the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending with its reason.
 
@@ -182,10 +199,11 @@ means that every failing item stands in signoff/pending with its reason.
 |---|---|
 | cells/ | one SPICE subcircuit per block, julmon_core.sp as the analog top |
 | rtl/ | julmon_ctrl.sv |
+| layout/ | julmon_core.tcl, the Magic script that draws acc_cell, transducer_amp and transducer_path; rhigh_layers.py, which adds the implant layers Magic leaves out; plot_layout.py |
 | benches/ | ngspice decks, the converter runner conv.tcl, the d_cosim wrapper, and crossings.toml, the configuration of `make crossings` |
 | tools/ | caldb.tcl, calibrated dB error from codes |
-| signoff/ | julmon.toml, the locked julmon.limits.toml, pending |
-| tests/ | tcltest suites, their cases, and faults/ with the planted fault |
+| signoff/ | julmon.toml, the locked julmon.limits.toml, one analog configuration per drawn cell, pending |
+| tests/ | tcltest suites, their cases, and faults/ with the planted faults |
 | runs/ | records of the longer make targets |
-| doc/ | design review |
+| doc/ | design review, core_layout.png (made by `make plots`) |
 | notes/ | one note per design failure, with its cause and fix |
