@@ -134,8 +134,8 @@ signoff/julmon.toml BENCH --corner CORNER`, on the tree of the results above:
 
 | bench | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|---|
-| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC) | -10.0, -0.2, -3.6 | -10.2, -0.8, -1.8 | +26.0, +26.3, -7.6 | 20, unmet at ff_hot |
-| leak | leakage onto vc at 10 mV (pA) | 0.45 | 0.06 | 72.6 | 20, unmet at ff_hot |
+| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC), schematic with SW0's off level above u0 | -10.0, -0.5, -1.7 | -9.8, -0.5, +1.0 | -3.0, +2.3, -5.1 | 20, met |
+| leak | leakage onto vc at 10 mV (pA), schematic with SW0's off level above u0 | 0.008 | 0.003 | 14.2 | 20, met |
 | cmp_trip | comparator's systematic trip (mV) | -0.0005 | -0.010 | +0.165 | 0.05, unmet at ff_hot |
 | transducer_dc | sink ratio flatness, fine (%) | 0.20 | 0.17 | 0.67 | 0.2, unmet at ff_hot |
 | transducer_dc | lag at 10 mV (us) | 0.25 | 0.26 | 0.33 | 0.15, unmet |
@@ -157,6 +157,12 @@ block kept working there; cmp_noise misses 60 uV at three of them and the leakag
 reads 32.4 pA at ff, 3.0 V and 85 C, both listed in signoff/pending.
 
 ## CI cost
+
+The CI run of the drawn core (see Results) took 39.5 minutes of wall time on eight cores, by
+`/usr/bin/time -v` around `.ci/run`, and cost 262 to 268 accepted time points a converter
+clock period (points_per_period of conv.tcl); its converter periods cannot be summed, because
+conv_fine and conv_fast stopped at ff_hot. The figures below are those of the schematic run
+before the drawn core.
 
 The whole of CI simulates 3,561 converter clock periods: conv_fine 1,491 (469 at tt,
 739 at ss_cold, 284 at ff_hot), conv_fast 523 (165, 253 and 104), transfer 759 at tt, and
