@@ -33,88 +33,90 @@ if {![file exists $vvp]} {
 file delete -force [file join $folder ctrl.vvp]
 file link -symbolic [file join $folder ctrl.vvp] $vvp
 
-# Preamp output at the latch's trip, for each held level: follower, preamp, StrongARM and
-# SR latch alone at this corner. The input step from the held level is bisected over
-# two decisions a try, from +-16 mV down to 0.5 uV.
-proc trip_deck {levels} {
-    global env
-    set searches ""
-    set index 0
-    foreach level $levels {
-        append searches [string map [list @LEVEL@ $level @INDEX@ $index] {
-alter vhold dc = @LEVEL@
-let low = -16m
-let high = 16m
+# Preamp output at the latch's trip, for each held level: the whole core at this corner
+# with vc held between pulses (run and pre low), so vf carries the parked current and the
+# loads that the latch's kickback sees in a conversion. A bare comparator chain with an
+# ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
+# One decision a try, after the operating point; the input step is bisected from +-4 mV
+# over 12 tries, to 2 uV at the input.
+proc trip_deck {level mode} {
+    global env root
+    set fast [expr {$mode eq "fast" ? 1 : 0}]
+    return [subst -nocommands {* comparator trip level, $mode mode, vc held at $level V
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/cells/julmon_core.sp
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vvcm vcm 0 0.5
+vu0 u0 0 1.62
+iref vdd ibias 10u
+cref ibias 0 1p
+
+* input behind its source resistance, at a step from the held level
+vhold hold 0 $level
+vdiff sig hold 0
+rsrc sig vin 10k
+
+vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 248n 500n)
+vrun run 0 0
+vpre pre 0 0
+vfast fast 0 {$fast*vddl}
+xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
+cload cmp 0 5f
+.ic v(xcore.vc)=$level v(xcore.q)=0 v(xcore.qb)={vdd}
+
+.control
+save v(cmp) v(xcore.pre_p) v(xcore.pre_n)
+let low = -4m
+let high = 4m
 let k = 0
-while k < 15
+while k < 12
   let mid = 0.5*(low + high)
-  alter vdiff dc = $&mid
-  tran 1n 0.95u 0 1n
-  meas tran decision find v(cmp) at=0.95u
-  set run = $curplot
+  alter vdiff dc = \$&mid
+  tran 1n 0.45u 0 10n
+  meas tran decision find v(cmp) at=0.45u
+  set run = \$curplot
   setplot const
-  let tripped = {$run}.decision
+  let tripped = {\$run}.decision
   if tripped > 0.5
     let high = mid
   else
     let low = mid
   end
-  destroy $run
+  destroy \$run
   let k = k + 1
 end
 let mid = 0.5*(low + high)
-alter vdiff dc = $&mid
-tran 1n 0.95u 0 1n
-let preamp_out = v(pre_p) - v(pre_n)
-meas tran level_@INDEX@ find preamp_out at=0.748u
-print level_@INDEX@
-setplot const
-}]
-        incr index
-    }
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @SEARCHES@ $searches] {* comparator trip levels
-.include @HEADER@
-.include @NETLIST@
-
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
-iib_vf ib_vf 0 10u
-iib_pre ib_pre 0 10u
-vclk clk_cmp 0 pulse(0 {vdd} 0.25u 1n 1n 249n 500n)
-
-* held level through the follower, input behind 10 kohm at a step from it
-vhold hold 0 0.51
-vdiff sig hold 0
-rsrc sig vin 10k
-xfollower hold vf vf ib_vf vdd 0 follower_amp
-cw_vf vf 0 25f
-xpreamp vf vin pre_p pre_n ib_pre vdd 0 preamp
-xlatch pre_p pre_n clk_cmp sa_p sa_n vdd 0 strongarm
-xhold sa_p sa_n q qb vdd 0 sr_latch
-xdown qb cmp vddl 0 level_down
-cload cmp 0 5f
-.ic v(q)=0 v(qb)={vdd}
-
-.control
-save v(cmp) v(pre_p) v(pre_n)
-@SEARCHES@
+alter vdiff dc = \$&mid
+tran 1n 0.45u 0 10n
+let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
+meas tran level find preamp_out at=0.249u
+let step_mv = 1000*mid
+print step_mv
+rusage all
 .endc
 .end
 }]
 }
 
-proc trip_levels {inputs} {
-    global folder
-    set levels [lmap vin $inputs {expr {0.5 + $vin}}]
-    set values [spicerun::run $folder trip_levels [trip_deck $levels]]
+proc trip_levels {inputs mode} {
+    global folder period trip_points
     set result [dict create]
-    set index 0
     foreach vin $inputs {
-        if {![dict exists $values level_$index]} {
-            error "conv: the trip-level run printed no level for $vin V"
+        set name [format "trip_%s_%gmv" $mode [expr {$vin * 1000}]]
+        set values [spicerun::run $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]
+        foreach key {level step_mv accepted_points} {
+            if {![dict exists $values $key]} {
+                error "conv: the trip-level run $name printed no $key"
+            }
         }
-        dict set result $vin [dict get $values level_$index]
-        incr index
+        if {abs([dict get $values step_mv]) > 3.99} {
+            error "conv: the latch did not trip within 4 mV of $vin V in $name"
+        }
+        dict set result $vin [dict get $values level]
+        incr trip_points [dict get $values accepted_points]
     }
     return $result
 }
@@ -265,7 +267,8 @@ proc convert {vin mode high level} {
         idd [expr {-($idd_avg + $iddl_avg)}] vf_first [expr {$vf_first - 0.5}]]
 }
 
-set levels [trip_levels $inputs]
+set trip_points 0
+set levels [trip_levels $inputs $mode]
 foreach vin $inputs {
     puts [format "trip_level_%gmv_mv = %.4f" [expr {$vin * 1000}] [expr {[dict get $levels $vin] * 1000}]]
 }
@@ -295,6 +298,9 @@ foreach high $high_times {
 puts [format "periods_total = %.1f" $periods_total]
 puts [format "points_total = %d" $points_total]
 puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
+# each trip level takes 13 tries of 0.45 us
+puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 13 * 0.45e-6 / $period}]]
+puts [format "trip_points = %d" $trip_points]
 
 proc field {high vin key} {
     dict get $::results $high $vin $key

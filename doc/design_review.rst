@@ -397,10 +397,14 @@ the fix, one bench at one corner, unless another run is named.
      - The unrounded count interpolated the preamp's zero crossing and accepted a
        crossing up to one step outside the trip step, so the StrongARM's offset and
        kickback never reached err_10mv_db.
-     - conv.tcl first bisects the preamp output at which the follower, preamp,
-       StrongARM and SR latch trip at the same corner, and caldb interpolates about that
-       level. A crossing more than 0.2 mV of preamp output (about 10 uV at the input)
-       outside the trip step fails the run. The first sign-off of the strict check
-       stopped conv_fast at ss_cold on a crossing 0.08 mV outside, 0.009 of a step.
-     - ``tests/caldb.test``; trip level -0.052 to -0.070 mV at tt and -0.019 to
-       -0.032 mV at ss_cold at the preamp output.
+     - conv.tcl first bisects the preamp output at which the latch trips in the whole
+       core at the same corner, with vc held between pulses, and caldb interpolates
+       about that level. A crossing more than 0.2 mV of preamp output (about 10 uV at
+       the input) outside the trip step fails the run. The first sign-off of the strict
+       check stopped conv_fast at ss_cold on a crossing 0.08 mV outside, 0.009 of a
+       step. With the drawn core, a trip level from the comparator chain alone (-0.73 mV
+       at ff_hot) missed the loop's trip by 0.53 mV, because the kickback on vf depends
+       on its loads (notes/preamp-zero-crossing.md).
+     - ``tests/caldb.test``; conv_fine with the extracted core, trip level -0.151 to
+       -0.173 mV at tt and -0.139 to -0.185 mV at ff_hot at the preamp output, 10 mV
+       crossing 0.97 of the trip step at ff_hot.
