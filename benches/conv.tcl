@@ -75,8 +75,8 @@ let k = 0
 while k < 12
   let mid = 0.5*(low + high)
   alter vdiff dc = \$&mid
-  tran 1n 0.45u 0 10n
-  meas tran decision find v(cmp) at=0.45u
+  tran 1n 0.31u 0 10n
+  meas tran decision find v(cmp) at=0.3u
   set run = \$curplot
   setplot const
   let tripped = {\$run}.decision
@@ -90,7 +90,7 @@ while k < 12
 end
 let mid = 0.5*(low + high)
 alter vdiff dc = \$&mid
-tran 1n 0.45u 0 10n
+tran 1n 0.31u 0 10n
 let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
 meas tran level find preamp_out at=0.249u
 let step_mv = 1000*mid
@@ -298,8 +298,8 @@ foreach high $high_times {
 puts [format "periods_total = %.1f" $periods_total]
 puts [format "points_total = %d" $points_total]
 puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
-# each trip level takes 13 tries of 0.45 us
-puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 13 * 0.45e-6 / $period}]]
+# each trip level takes 13 tries of 0.31 us
+puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 13 * 0.31e-6 / $period}]]
 puts [format "trip_points = %d" $trip_points]
 
 proc field {high vin key} {

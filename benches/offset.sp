@@ -8,7 +8,7 @@ iref vdd ibias 10u
 cref ibias 0 1p
 
 * precharge levels of the two decay windows, 30 mV and 10 mV above vcm
-vu0 u0 0 pwl(0 0.53 3.5u 0.53 3.502u 0.51)
+vu0 u0 0 pwl(0 0.53 5u 0.53 5.002u 0.51)
 
 * input below the decay through both windows, then stepped about vf for the trip search
 vsig sig 0 0.499
@@ -16,12 +16,14 @@ rsrc sig vin 10k
 
 * clock and control pins from the bench, with real edges; no logic acts here
 vclk clk 0 pulse(0 {vddl} 0 2n 2n 248n 500n)
-vpre pre 0 pwl(0 0 753n 0 755n {vddl} 1003n {vddl} 1005n 0 3753n 0 3755n {vddl} 4003n {vddl} 4005n 0)
-vrun run 0 pwl(0 0 1003n 0 1005n {vddl} 3.3u {vddl} 3.302u 0 4003n 0 4005n {vddl} 6.3u {vddl} 6.302u 0)
+vpre pre 0 pwl(0 0 753n 0 755n {vddl} 1003n {vddl} 1005n 0 5253n 0 5255n {vddl} 5503n {vddl} 5505n 0)
+vrun run 0 pwl(0 0 1003n 0 1005n {vddl} 4.8u {vddl} 4.802u 0 5503n 0 5505n {vddl} 9.3u {vddl} 9.302u 0)
 vfast fast 0 0
 cload_cmp cmp 0 5f
 
 xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
+* The run starts from the operating point with vc held there. A start from zero volts left
+* the bias and the transducer settling through the first window (3.0 mV of shift at ss_cold).
 .ic v(xcore.vc)=0.53
 
 * decay steps of a few uV are measured; reltol 1e-4 reads within 20 uV of 1e-5 here
@@ -30,14 +32,14 @@ xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 .control
 save v(xcore.vf) v(vcm) v(cmp)
 
-* Comparator trip by bisection, one decision a period from 7.0 us with vc held: the run
+* Comparator trip by bisection, one decision a period from 10.0 us with vc held: the run
 * pauses 100 ns after each decision, reads cmp and sets the next input step from vf.
 * Thirteen decisions from +-8 mV end within 2 uV of the trip.
 let low = -8m
 let high = 8m
 let k = 0
-stop when time > 6.6u
-tran 10n 13.15u 0 10n uic
+stop when time > 9.6u
+tran 10n 16.15u 0 10n
 while k < 14
   let last = length(time) - 1
   if k > 0
@@ -52,7 +54,7 @@ while k < 14
     let mid = 0.5*(low + high)
     let input = v(xcore.vf)[last] + mid
     alter vsig dc = $&input
-    let t_next = 7.1u + k*500n
+    let t_next = 10.1u + k*500n
     delete all
     stop when time > $&t_next
     resume
@@ -60,21 +62,23 @@ while k < 14
   let k = k + 1
 end
 
-* four steps in each window, the first from 30 mV and the second from 10 mV
+* Four steps in each window, the first from 30 mV and the second from 10 mV, after three
+* pulses that let the transducer's current settle from the precharge. The first steps of
+* a window read up to 1 mV of shift at ss_cold.
 let level = v(xcore.vf) - v(vcm)
 let sum_high = 0
 let sum_low = 0
-let k = 1
-while k <= 5
+let k = 4
+while k <= 8
   let at_high = 1u + k*500n - 2n
-  let at_low = 4u + k*500n - 2n
+  let at_low = 5.5u + k*500n - 2n
   meas tran level_high find level at=$&at_high
   meas tran level_low find level at=$&at_low
-  if k = 1
+  if k = 4
     let first_high = level_high
     let first_low = level_low
   end
-  if k < 5
+  if k < 8
     let sum_high = sum_high + level_high
     let sum_low = sum_low + level_low
   else
