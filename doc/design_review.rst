@@ -280,7 +280,9 @@ the fix, one bench at one corner, unless another run is named.
        ss_cold, +26.0, +26.3 and -7.6 aC at ff_hot, where SW0's leakage added about
        36 aC a period (``notes/vc-leakage.md``). SW0's off level now tracks u0, and
        ff_hot reads -3.0, +2.3 and -5.1 aC; met at every corner on the schematic, and
-       charge_10mv of ``signoff/acc_cell.toml`` on the extracted cell.
+       charge_10mv of ``signoff/acc_cell.toml`` on the extracted cell. With the
+       extracted cell the 100 mV and 1.12 V levels read -42 to -53 aC at the three
+       corners, above the 20 aC budget, which stands in ``signoff/pending``.
    * - W2
      - serious
      - The converter's equivalent offset averaged -1.19 mV at tt, and a constant offset
@@ -294,10 +296,12 @@ the fix, one bench at one corner, unless another run is named.
        transducer zero (transducer_dc, vos_total_uv) -0.002, -0.012 and -0.030 mV;
        comparator trip (cmp_trip) -0.0005, -0.010 and +0.165 mV. The rest is the
        follower's share through the park and the steering overlap, which no block
-       bench isolates. With the extracted core the offset bench reads 0.33, 3.02 and 0.37 mV
-       (1.91 mV at ss_cold with only acc_cell extracted), while conv_fine at ss_cold
-       still reads error_10mv +0.173 dB; the cause is not found, and the budget stands
-       in ``signoff/pending``.
+       bench isolates. With the extracted core the offset bench first read 0.33, 3.02 and
+       0.37 mV. The bench started from zero volts and read its first decay steps
+       while the transducer's current still settled from the precharge
+       (``notes/offset-bench-windows.md``). Started from the operating point and
+       skipping three pulses a window, it reads 0.103, 0.064 and 0.285 mV with the
+       extracted core; the budget stands in ``signoff/pending``.
    * - W3
      - serious
      - The equivalent offset had a sigma of 3.62 mV over 30 samples; the transducer
@@ -308,9 +312,10 @@ the fix, one bench at one corner, unless another run is named.
        8/8 loads took the amplifier to 0.38 mV on its own bench but moved the
        converter's offset to 12.7 mV, and larger StrongARM devices moved its
        systematic trip at ff_hot to 0.83 mV, so both cells stay as they were. A second
-       resize lost its phase margin, and a chopped amplifier (third attempt) gives
-       0.62 mV on the schematic but is not yet drawn or run in conv_fine
-       (``notes/transducer-amp-offset.md``).
+       resize lost its phase margin. A chopped amplifier (third attempt) gives
+       0.62 mV on the schematic; drawn and extracted it leaves 57.6 deg of phase
+       margin at ff_hot and stops every conversion on a time step at its toggle, so it
+       is not in the cells (``notes/transducer-amp-offset.md``).
      - offset, 30 samples at tt: sigma 2.34 mV (decay asymptote 2.28 mV, comparator
        trip 0.57 mV), mean 0.01 mV on the schematic, and 2.35 mV with the extracted
        core; unmet (limit 1.2 mV), listed in ``signoff/pending``.

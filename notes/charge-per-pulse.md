@@ -37,3 +37,5 @@ Until the off level of SW0 was moved (notes/vc-leakage.md), ff_hot read +26.0 an
 ## Operating point
 
 The operating point with SW0 closed fails to converge (every node reads nan), so the benches start vc from an initial condition with SW0 open.
+
+With the extracted acc_cell (signoff sim signoff/julmon.toml charge, whose config simulates the drawn cell) the charge reads -7.2, -47.6 and -48.8 aC at 10 mV, 100 mV and 1.12 V at tt, -13.8, -52.2 and -53.2 aC at ss_cold and -5.1, -42.3 and -48.3 aC at ff_hot; the bench's 50 aC check reads back within 0.4 aC. The schematic stays within 10.2 aC. The drawn cell adds about -45 aC at the two upper levels and little at 10 mV, so the charge now depends on the level, as a coupling from a node whose swing grows with vc would. The cause is not found; acc_cell's own row is taken at 10 mV only, where the cell meets it. The crossings read -42 to -55 aC at the upper levels as well.
