@@ -317,7 +317,7 @@ the fix, one bench at one corner, unless another run is named.
        margin at ff_hot and stops every conversion on a time step at its toggle, so it
        is not in the cells (``notes/transducer-amp-offset.md``).
      - offset, 30 samples at tt: sigma 2.34 mV (decay asymptote 2.28 mV, comparator
-       trip 0.57 mV), mean 0.01 mV on the schematic, and 2.35 mV with the extracted
+       trip 0.57 mV), mean 0.01 mV on the schematic, and 2.49 mV with the extracted
        core; unmet (limit 1.2 mV), listed in ``signoff/pending``.
    * - W4
      - serious
@@ -330,10 +330,12 @@ the fix, one bench at one corner, unless another run is named.
        trip by 13 bisection decisions, and the converter runs use reltol 5e-4, which
        gave the same codes as 2e-4 at 1.0 V, 100 mV and 10 mV at tt. conv.tcl prints
        each run's clock periods and accepted time points.
-     - Sign-off run of CI: 3,561 converter clock periods (conv_fine 1,491, conv_fast
-       523, transfer 759, offset 789), 17.2 minutes of wall time on eight cores, and
-       269 accepted time points a period at tt (unmet, 200), which stands in
-       ``signoff/pending``.
+     - CI run of the drawn core (clean clone of 1a12c87): 3,922 converter clock
+       periods (conv_fine 1,493, conv_fast 523, transfer 761, offset 969, trip-level
+       runs 177), 267.7 accepted time points a period at tt (unmet, 200), 57.97
+       minutes of wall time on eight cores and 17,003 s of CPU time, about 142 minutes
+       on two cores (unmet, 120). Both stand in ``signoff/pending``; three attempts on
+       the time points are in ``notes/converter-time-points.md``.
    * - W5
      - serious
      - The sign-off configuration listed the thin parents follower and transducer beside

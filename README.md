@@ -77,109 +77,86 @@ N + 1 clock periods from the start of its precharge to valid.
 
 ## Results
 
-The drawn core was run through the whole of CI once (`HOME=$(mktemp -d) CI=true bash .ci/run` on
-a clean clone, 39.5 minutes of wall time on eight cores). With the extracted acc_cell,
-transducer_amp and transducer_path, conv_fine reads error_10mv +0.276 dB at tt and +0.173 dB
-at ss_cold, step_fine 0.1387 and 0.0870 dB, tconv_fine 148.5 and 236.5 us; conv_fast reads
-step_fast 0.579 and 0.362 dB, tconv_fast 36.5 and 58.0 us; transfer reads function_typ
-0.060 dB. At ff_hot both converter benches stop on the check that the comparator's crossing
-lies in the trip step, so the converter rows at ff_hot are listed in signoff/pending.
-acc_cell, transducer_amp and transducer_path each signed off (SIGNOFF PASS) in their own
-configurations. That run preceded two changes of the configuration: the mirror_unit_width
-fault moved to transducer_path's configuration, where LVS catches it, and the ff_hot rows
-were added to signoff/pending; the whole of CI was not run again after them.
-
-The table below is the schematic sign-off run of the tree before the drawn core.
-
-Each figure in it comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run` made on
-a clean clone beside a copy of shared/ (signoff 1.6c, SIGNOFF OPEN), whose full table is in
-build/signoff/julmon/spec/table.md. The margin is the worst corner's distance to the
-limit, as a share of the limit. Unmet rows stand in signoff/pending with their reasons.
+Each figure below comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run`
+made on a clean clone beside a read-only copy of shared/ (signoff 1.6c), whose full table is
+in build/signoff/julmon/spec/table.md. Every converter bench (conv_fine, conv_fast,
+transfer, offset) simulates the extracted acc_cell, transducer_amp and transducer_path
+(capacitance only) with the other cells from their schematics; the block benches use the
+same configuration, so any of them that contains a drawn cell simulates its extraction.
+signoff words such a row "met on the schematic" because the other cells are schematics.
+The margin is the worst corner's distance to the limit, as a share of the limit. Unmet
+rows stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | margin | bench | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, fit error of seven codes | at most 1.0 dB | 0.069 | | | 93% | transfer | met |
-| function, decade ratio | 0.9 to 1.1 | 0.993 | 0.996 | 1.000 | 0.093 | conv_fine | met |
-| error_10mv, worst phase | +-0.5 dB | +0.276 | -0.087 | -0.235 | 45% | conv_fine | met on the schematic; the row asks for the extracted core |
-| step_fine, from counts | at most 0.25 dB | 0.1390 | 0.0871 | 0.2344 | 6.3% | conv_fine | met |
-| step_fast, from counts, worst of 249 and 251 ns | at most 1.0 dB | 0.580 | 0.362 | 0.985 | 1.5% | conv_fast | met |
-| tconv_fine | at most 250 us | 148.0 | 236.0 | 88.0 | 5.6% | conv_fine | met |
+| function_typ, fit error of seven codes | at most 1.0 dB | 0.060 | | | 94% | transfer | met |
+| function, decade ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 0.100 | conv_fine | met |
+| error_10mv, worst phase | +-0.5 dB | +0.276 | +0.173 | -0.235 | 45% | conv_fine | met with the extracted core |
+| step_fine, from counts | at most 0.25 dB | 0.1387 | 0.0870 | 0.2342 | 6.3% | conv_fine | met |
+| step_fast, from counts, worst of 249 and 251 ns | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | conv_fast | met |
+| tconv_fine | at most 250 us | 148.5 | 236.5 | 88.0 | 5.4% | conv_fine | met |
 | tconv_fast, worst of 249 and 251 ns | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | conv_fast | met |
 | cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
-| offset, sigma of 30 samples | at most 1.2 mV | 2.34 | | | | offset | unmet |
-| pm_follower | at least 60 deg | 85.5 | 105.7 | 71.1 | 18% | stab_follower | met |
-| pm_transducer | at least 60 deg | 69.0 | 73.8 | 64.1 | 6.8% | stab_transducer | met |
-| idd_fine | at most 250 uA | 191.7 | | | 23% | conv_fine | met |
-| sink_ratio_fine (own row) | 0.198 to 0.202 | 0.2004 | 0.2004 | 0.2007 | 0.63% | transducer_dc | met |
-| sink_ratio_fast (own row) | 0.198 to 0.202 | 0.2009 | 0.2006 | 0.2017 | 0.14% | transducer_dc | met |
-| overlap_on, overlap_off (own rows) | 0 to 2 ns | 0.22, 0.34 | 0.22, 0.35 | 0.22, 0.33 | | phases | met |
-| pulse_width (own row) | +-0.5 ns | -0.337 | +0.066 | -0.374 | 25% | phases | met |
-| precharge_gap (own row) | at least 0 ns | 0.80 | 0.89 | 0.68 | | phases | met |
+| offset, sigma of 30 samples | at most 1.2 mV | 2.49 | | | | offset | unmet |
+| idd_fine | at most 250 uA | 194.7 | 191.1 | 199.8 | 20% | conv_fine | met |
 | model_agree, model_mismatch | | | | | | model, model_mc | not built |
 | logic and flow rows | | | | | | logic, flow | not built |
 
-The sink ratio margins are the distance to the nearer bound as a share of 1/5. At tt the
-fine step sits at the centre of its window (0.133 to 0.146 dB); the fast step reads
-0.580 dB at 251 ns, 1.3% above the centre of its window (0.563 to 0.584 dB).
+The phase-margin rows and the project's own rows (sink ratios, steering overlap, pulse
+width, precharge gap) are met at every corner, with the figures in the same table; the
+transducer's margin is 62.1 deg at ff_hot against 60.
 
-The project's own configuration adds rows for the budgets that the specification's
-rows depend on: the fine and fast sink ratios at U0 within 1% of 1/5 (transducer_dc), and
-the steering pair's timing (phases): make-before-break overlap of 0 to 2 ns at both
-edges, the pulse within 0.5 ns of the clk high time, and SW0 closing only after the last
-pulse. One planted fault (tests/faults/mirror_unit_width.patch, a fine-mode mirror unit
-drawn 5 um wide) must fail the sink_ratio_fine row.
+At tt the fine step (0.1387 dB) sits at the centre of its window (0.133 to 0.146 dB), and
+the fast step reads 0.579 dB at 251 ns, within its window (0.563 to 0.584 dB). The project's
+own configuration adds rows for the budgets that the specification's rows depend on: the
+fine and fast sink ratios at U0 within 1% of 1/5 (transducer_dc), and the steering pair's
+timing (phases). Each drawn cell has its own configuration (signoff/acc_cell.toml,
+transducer_amp.toml, transducer_path.toml) with DRC, LVS, extraction and one row, and two
+planted layout faults that LVS must catch (tests/faults/swapped_finger.patch and
+mirror_unit_width.patch).
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
-signoff/julmon.toml BENCH --corner CORNER`, on the tree of the results above:
+signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core:
 
 | bench | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|---|
-| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC), schematic with SW0's off level above u0 | -10.0, -0.5, -1.7 | -9.8, -0.5, +1.0 | -3.0, +2.3, -5.1 | 20, met |
-| leak | leakage onto vc at 10 mV (pA), schematic with SW0's off level above u0 | 0.008 | 0.003 | 14.2 | 20, met |
-| cmp_trip | comparator's systematic trip (mV) | -0.0005 | -0.010 | +0.165 | 0.05, unmet at ff_hot |
-| transducer_dc | sink ratio flatness, fine (%) | 0.20 | 0.17 | 0.67 | 0.2, unmet at ff_hot |
-| transducer_dc | lag at 10 mV (us) | 0.25 | 0.26 | 0.33 | 0.15, unmet |
-| offset, no mismatch | equivalent offset (mV) | 0.070 | 0.111 | 0.173 | 0.1, unmet at ss_cold and ff_hot |
+| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC) | -7.2, -47.6, -48.8 | -13.8, -52.2, -53.2 | -5.1, -42.3, -48.3 | 20, unmet above 10 mV |
+| leak | leakage onto vc at 10 mV (pA), schematic acc_cell | 0.008 | 0.003 | 14.2 | 20, met |
+| cmp_trip | comparator's systematic trip (mV), schematic | -0.0005 | -0.010 | +0.165 | 0.05, unmet at ff_hot |
+| transducer_dc | sink ratio flatness, fine (%) | -0.17 | -0.19 | +0.69 | 0.2, unmet at ff_hot |
+| transducer_dc | lag at 10 mV (us) | 0.25 | 0.26 | 0.36 | 0.15, unmet |
+| offset, no mismatch | equivalent offset (mV) | 0.103 | 0.064 | 0.285 | 0.1, unmet at tt and ff_hot |
 
-The charge, leak and offset figures of this table were run before the pulse-width change
-of notes/pulse-width-crossing.md. Across it, the crossing runs moved the charge by at most
-0.32 aC, the leak bench has no pulse, and the 30-sample offset of the sign-off run matches
-the earlier run to 0.01%. Over 30 fixed-seed samples at tt,
-transducer_dc gives the transducer amplifier an offset sigma of 1.9 mV, and the sink
-ratio's mismatch a calibrated error at 10 mV with a sigma of 0.68 dB in fine mode; cmp_trip
-gives the comparator's trip point a sigma of 0.51 mV. These are the shares behind the
-offset row (doc/design_review.rst, W3 and W7).
+Over 30 fixed-seed samples at tt, transducer_dc gives the transducer amplifier an offset
+sigma of 1.9 mV, and the sink ratio's mismatch a calibrated error at 10 mV with a sigma of
+0.68 dB in fine mode; cmp_trip gives the comparator's trip point a sigma of 0.51 mV. These
+are the shares behind the offset row (doc/design_review.rst, W3 and W7).
 
-`make crossings` ran each block's shortest bench at the corners where the ranges cross
-(ss transistors at 3.6 V and -40 C; ff at 3.0 V and 85 C; ff with wcs passives at 3.0 V
-and -40 C; ss with bcs passives at 3.6 V and 85 C). Its record is runs/crossings.txt. Every
-block kept working there; cmp_noise misses 60 uV at three of them and the leakage on vc
-reads 32.4 pA at ff, 3.0 V and 85 C, both listed in signoff/pending.
+`make -j4 crossings` ran each block's shortest bench with the drawn core at the corners
+where the ranges cross (ss transistors at 3.6 V and -40 C; ff at 3.0 V and 85 C; ff with
+wcs passives at 3.0 V and -40 C; ss with bcs passives at 3.6 V and 85 C). Its record is
+runs/crossings.txt. Every block kept working there; cmp_noise misses 60 uV at three of them
+and the charge per pulse misses 20 aC above 10 mV at all four, both listed in
+signoff/pending.
 
 ## CI cost
 
-The CI run of the drawn core (see Results) took 39.5 minutes of wall time on eight cores, by
-`/usr/bin/time -v` around `.ci/run`, and cost 262 to 268 accepted time points a converter
-clock period (points_per_period of conv.tcl); its converter periods cannot be summed, because
-conv_fine and conv_fast stopped at ff_hot. The figures below are those of the schematic run
-before the drawn core.
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 1a12c87,
+beside a read-only copy of shared/, on this machine's eight cores, took 57.97 minutes of
+wall time and 17,003 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
+three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 142 minutes,
+above the 120 minutes CI has; this stands in signoff/pending as ci_two_cores.
 
-The whole of CI simulates 3,561 converter clock periods: conv_fine 1,491 (469 at tt,
-739 at ss_cold, 284 at ff_hot), conv_fast 523 (165, 253 and 104), transfer 759 at tt, and
-offset 789 (30 samples of 26.3 periods). Each converter bench also runs a short block run
-of the follower, preamp, StrongARM and SR latch that bisects the latch's trip level, 30.4
-periods of that block for each input level (669 in all). A converter clock period costs
-269 accepted time points at tt (conv_fine at tt, reltol 5e-4), above the 200 aimed at;
-that figure stands in signoff/pending. The counts are the periods_total and
-points_per_period figures that benches/conv.tcl prints for each run (ngspice's `rusage
-all`), and the offset deck's 13.15 us a sample.
-
-`CI=true /usr/bin/time bash .ci/run` with an empty HOME, on a clean clone on this
-machine's eight cores, took 1,032 s of wall time (17.2 minutes) and 5,340 s of CPU time.
-The longest single run is conv_fine at ss_cold, about 19 minutes with the machine full,
-so on two cores CI should take about 45 to 50 minutes; that was not measured. Every bench
-has a time-out of at least twice its time with the machine full (conv_fine and transfer
-60 minutes, conv_fast 30, the block benches signoff's default of 30).
+The whole of CI simulates 3,922 converter clock periods: conv_fine 1,493 (469.6 at tt,
+739.6 at ss_cold, 283.6 at ff_hot), conv_fast 523 (165.2, 253.2 and 104.2), transfer 760.8
+at tt, offset 969 (30 samples of 32.3 periods), and the trip-level runs of the converter
+benches 177 (13 tries of 0.31 us for each input level, in the whole core). A converter
+clock period costs 262.7 to 271.6 accepted time points (267.7 at tt in conv_fine), above
+the 200 aimed at; that figure stands in signoff/pending. The counts are the periods_total,
+trip_periods and points_per_period figures that benches/conv.tcl prints for each run
+(ngspice's `rusage all`), and the offset deck's 16.15 us a sample. Every bench has a
+time-out of at least twice its time with the machine full (conv_fine and transfer 60
+minutes, conv_fast 30, charge 20, the other block benches signoff's default of 30).
 
 ## Use
 
