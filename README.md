@@ -111,9 +111,11 @@ the fast step reads 0.579 dB at 251 ns, within its window (0.563 to 0.584 dB). T
 own configuration adds rows for the budgets that the specification's rows depend on: the
 fine and fast sink ratios at U0 within 1% of 1/5 (transducer_dc), and the steering pair's
 timing (phases). Each drawn cell has its own configuration (signoff/acc_cell.toml,
-transducer_amp.toml, transducer_path.toml) with DRC, LVS, extraction and one row, and two
-planted layout faults that LVS must catch (tests/faults/swapped_finger.patch and
-mirror_unit_width.patch).
+transducer_amp.toml, transducer_path.toml) with DRC, LVS, extraction and one row. Two
+faults are planted there: a layout fault that LVS must catch (tests/faults/swapped_finger.patch,
+one input-pair finger drained into the wrong branch) and a circuit fault that a figure must
+catch (tests/faults/mirror_unit_count.patch, the 5:1 mirror netlisted and drawn alike with
+four input units, which LVS matches and path_ratio_fine reads as 0.250).
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
 signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core:
