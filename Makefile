@@ -41,12 +41,21 @@ doc/core_layout.png: layout/plot_layout.py build/gds/drawn.stamp
 	$(PYTHON_EXE) layout/plot_layout.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ \
 		$(DRAWN:%=build/gds/%.gds)
 
+# the configurations run side by side, each into its own log, printed as each one ends
 test: all
 	@set -o pipefail; status=0; passed=0; failed=0; \
 	if tclsh tests/all.tcl; then passed=$$((passed+1)); else failed=$$((failed+1)); status=1; fi; \
+	mkdir -p build/test; pids=""; \
 	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		if signoff run $$config -j $(SIGNOFF_JOBS); then passed=$$((passed+1)); else failed=$$((failed+1)); status=1; fi; \
+		log=build/test/$$(basename $$config .toml).log; \
+		signoff run $$config -j $(SIGNOFF_JOBS) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for config in $(CONFIGS); do \
+		pid=$$1; shift; \
+		if wait $$pid; then result=0; else result=1; fi; \
+		echo "== signoff run $$config"; cat build/test/$$(basename $$config .toml).log; \
+		if [ $$result -eq 0 ]; then passed=$$((passed+1)); else failed=$$((failed+1)); status=1; fi; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "suites: $$passed passed, $$failed failed"; \
