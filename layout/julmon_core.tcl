@@ -214,11 +214,15 @@ proc draw_acc_cell {} {
     }
 
     # one row below the array, nmos and pmos 3 um apart
+    # the devices on sink stand 6 um from their neighbours, out of reach of the other gates,
+    # so that p1 and p2, and p1b and p2b, couple equally to sink
     set row_height 0
     set left -30.0
     set previous ""
     foreach {name device width length fingers inner outer gate} $devices {
-        if {$previous ne ""} {
+        if {"sink" in [list $inner $outer]} {
+            set left [expr {$left + 6.0}]
+        } elseif {$previous ne ""} {
             set left [expr {$left + ($device ne $previous ? 3.0 : 1.2)}]
         }
         place_device $name $device $left -400 w $width l $length nf $fingers \
@@ -237,10 +241,12 @@ proc draw_acc_cell {} {
 
     # wiring levels
     # buses on Metal3, risers on Metal4, gate lines on Metal2 down to the pins
+    # park runs above the row like vc, so that its riser leaves SW2's gate strap and sink bar
+    # alone as vc's riser leaves SW1's
     set nmos_tie [lindex [terminal xm1 B] 1]
     set bus_y(vc) $vc_y
     set bus_y(sink) [expr {$nmos_tie - 2.0}]
-    set bus_y(park) [expr {$nmos_tie - 4.0}]
+    set bus_y(park) [expr {$vc_y - 2.75}]
     set bus_y(u0) [expr {$nmos_tie - 6.0}]
     set jumper_y(p0) [expr {$nmos_tie - 8.0}]
     set jumper_y(p1b) [expr {$nmos_tie - 8.0}]
@@ -289,6 +295,9 @@ proc draw_acc_cell {} {
         set gate_width [expr {$length - 0.22}]
         draw_wire m2 $gate_width $gate_x $gate_strap $gate_x $cell_bottom
         lappend gate_lines($gate) [list $gate_x $gate_width]
+        if {"sink" in [list $inner $outer]} {
+            lappend sink_crossings [expr {$gate_x - $gate_width / 2.0}] [expr {$gate_x + $gate_width / 2.0}]
+        }
 
         # n-well ring to u0
         if {$device eq "sg13_hv_pmos"} {
@@ -339,10 +348,18 @@ proc draw_acc_cell {} {
     }
 
     # buses
+    # the sink bus runs 1.5 um past the outer gate lines of the steering devices at both ends,
+    # so that p1, p2, p1b and p2b each cross it in full; any gate that couples more to sink
+    # than its complement leaves its difference on vc at every pulse
     foreach net {vc sink park u0} {
         set bus_left($net) [expr {[tcl::mathfunc::min {*}$bus_x($net)] - 1.0}]
+        set bus_right($net) [expr {[tcl::mathfunc::max {*}$bus_x($net)] + 1.0}]
+    }
+    set bus_left(sink) [expr {min($bus_left(sink), [tcl::mathfunc::min {*}$sink_crossings] - 1.5)}]
+    set bus_right(sink) [expr {max($bus_right(sink), [tcl::mathfunc::max {*}$sink_crossings] + 1.5)}]
+    foreach net {vc sink park u0} {
         paint_rect m3 $bus_left($net) [expr {$bus_y($net) - $bus_width / 2.0}] \
-            [expr {[tcl::mathfunc::max {*}$bus_x($net)] + 1.0}] [expr {$bus_y($net) + $bus_width / 2.0}]
+            $bus_right($net) [expr {$bus_y($net) + $bus_width / 2.0}]
     }
 
     # vc up between its first two risers, and on TopMetal2 into the plate above
