@@ -348,9 +348,9 @@ proc draw_acc_cell {} {
     }
 
     # buses
-    # the sink bus runs 1.5 um past the outer gate lines of the steering devices at both ends,
-    # so that p1, p2, p1b and p2b each cross it in full; any gate that couples more to sink
-    # than its complement leaves its difference on vc at every pulse
+    # the sink bus runs 1.5 um past the outer steering gate lines at both ends, so that p1, p2,
+    # p1b and p2b each cross it in full. Any imbalance of their coupling to sink is refilled
+    # from vc at every pulse.
     foreach net {vc sink park u0} {
         set bus_left($net) [expr {[tcl::mathfunc::min {*}$bus_x($net)] - 1.0}]
         set bus_right($net) [expr {[tcl::mathfunc::max {*}$bus_x($net)] + 1.0}]

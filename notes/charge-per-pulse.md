@@ -38,4 +38,42 @@ Until the off level of SW0 was moved (notes/vc-leakage.md), ff_hot read +26.0 an
 
 The operating point with SW0 closed fails to converge (every node reads nan), so the benches start vc from an initial condition with SW0 open.
 
-With the extracted acc_cell (signoff sim signoff/julmon.toml charge, whose config simulates the drawn cell) the charge reads -7.2, -47.6 and -48.8 aC at 10 mV, 100 mV and 1.12 V at tt, -13.8, -52.2 and -53.2 aC at ss_cold and -5.1, -42.3 and -48.3 aC at ff_hot; the bench's 50 aC check reads back within 0.4 aC. The schematic stays within 10.2 aC. The drawn cell adds about -45 aC at the two upper levels and little at 10 mV, so the charge now depends on the level, as a coupling from a node whose swing grows with vc would. The cause is not found; acc_cell's own row is taken at 10 mV only, where the cell meets it. The crossings read -42 to -55 aC at the upper levels as well.
+## Gate coupling to sink in the drawn cell
+
+The first drawn acc_cell read -7.2, -47.6 and -48.8 aC at 10 mV, 100 mV and 1.12 V at tt, -13.8, -52.2 and -53.2 aC at ss_cold and -5.1, -42.3 and -48.3 aC at ff_hot (charge, extracted), about -45 aC more than the schematic at the two upper levels.
+
+Each edge of a steering gate couples charge onto sink through the gate's wiring capacitance to sink, and the device that conducts after the edge makes it up. As a pulse starts, p1 and p2b rise and p2 and p1b fall, and SW1 then refills sink from vc. As it ends, every edge is reversed and SW2 refills sink from park. The bench then reads vsteer (C(p1,sink) - C(p2,sink) - C(p1b,sink) + C(p2b,sink)) per pulse, and the fit at zero current keeps it, because it does not scale with the current. The extraction had 3.607, 3.582, 3.456 and 3.379 fF, an imbalance of -52 aF, or -48 aC at vsteer = 0.93 V. The sink bus ended 0.08 um short of the far edge of the p2b line. The devices stood 1.2 um apart, so each gate also coupled to its neighbour's sink diffusion and wiring, most of all p1b on the vc-side dummy to the sink dummy beside it. Park's riser ran down past SW2's gate strap and across the sink bus, screening p2 from sink by 20 aF, while vc's riser rises away from SW1. At 10 mV the sink currents (26 to 104 nA) leave sink too slow to settle within a phase, so both devices share the refill and most of it cancels.
+
+Couplings onto vc itself carry no net charge, because every gate returns to its level once a period. The breakdown below removes one group of capacitors at a time from a copy of the extracted netlist and runs the bench's 100 mV level at tt with ngspice, from the deck and netlist that signoff wrote for the first drawn cell (the full bench read -47.6 aC there).
+
+| removed from the extraction | 100 mV, tt |
+|---|---|
+| nothing | -47.6 aC |
+| every coupling capacitor | -0.4 aC |
+| p1, p1b, p2 and p2b to sink | +2.0 aC |
+| none, but p1b to sink scaled until the four balance | +2.0 aC |
+| p1 and p1b to vc | -47.6 aC |
+| p0 and p0b to vc, p0 to p0b | -47.8 aC |
+| sink to vc | -48.6 aC |
+| park to sink, sink to vss, p1 to park, park to vc | -48.5 aC |
+| every capacitor of p2 and p2b | +141.2 aC |
+
+The sink bus now runs 1.5 um past the outer steering gate lines at both ends, the four devices on sink (SW1, SW2 and their sink-side dummies) stand 6 um from their neighbours, and park's bus runs above the row like vc's. The extraction then gives 3.574, 3.574, 3.416 and 3.414 fF, an imbalance of -1.7 aF (about -1.6 aC). Closer spacing does not hold the balance: at 4 um the extraction still gave p1 and p2 6.7 aF apart.
+
+| corner | vcm + 10 mV | vcm + 100 mV | vcm + 1.12 V | 50 aC check |
+|---|---|---|---|---|
+| tt | -4.2 aC | -0.07 aC | -0.94 aC | 49.87 aC |
+| ss_cold | -8.4 aC | -0.82 aC | -2.83 aC | 49.94 aC |
+| ff_hot | +0.30 aC | +1.81 aC | -3.96 aC | 49.98 aC |
+
+These are from `signoff sim signoff/julmon.toml charge --corner CORNER` with the balanced cell (extracted). The corner crossings in runs/crossings.txt still hold the first drawn cell.
+
+## Row of acc_cell's own configuration
+
+acc_cell's row runs benches/charge_10mv.sp, which simulates charge.sp's circuit (tests/benches.test compares the two) and runs only its 10 mV level, the same three runs and fit, with the 50 aC check in one run at the middle current against that current's run without it. That is four runs a corner in place of twelve. `make charge` still runs charge.sp with all three levels and its three-run check at 100 mV. Both columns below are from the balanced cell (extracted), charge.sp's from the runs above and charge_10mv.sp's from `signoff run signoff/acc_cell.toml`, whose spec group took 584 s for the three corners one run at a time.
+
+| corner | charge.sp, q_10mv_ac | charge_10mv.sp, q_10mv_ac | charge.sp check | charge_10mv.sp check |
+|---|---|---|---|---|
+| tt | -4.2097 aC | -4.2097 aC | 49.866 aC | 49.996 aC |
+| ss_cold | -8.4386 aC | -8.4386 aC | 49.944 aC | 50.011 aC |
+| ff_hot | +0.2961 aC | +0.2961 aC | 49.976 aC | 49.984 aC |
