@@ -70,7 +70,7 @@ These are from `signoff sim signoff/julmon.toml charge --corner CORNER` with the
 
 ## Row of acc_cell's own configuration
 
-acc_cell's row runs benches/charge_10mv.sp, which simulates charge.sp's circuit (tests/benches.test compares the two) and runs only its 10 mV level, the same three runs and fit, with the 50 aC check in one run at the middle current against that current's run without it. That is four runs a corner in place of twelve, each of about 17,300 accepted time points: 69,353 in all at tt against 207,778 for charge.sp (ngspice's rusage, on copies of the two tt decks with the balanced cell). `make charge` still runs charge.sp with all three levels and its three-run check at 100 mV. Both columns below are from the balanced cell (extracted), charge.sp's from the runs above and charge_10mv.sp's from `signoff run signoff/acc_cell.toml`, whose spec group took 584 s for the three corners one run at a time.
+acc_cell's row runs benches/charge_10mv.sp, which includes the circuit that charge.sp includes (benches/charge_circuit.inc) and runs only its 10 mV level, the same three runs and fit, with the 50 aC check in one run at the middle current against that current's run without it. That is four runs a corner in place of twelve, each of about 17,300 accepted time points: 69,353 in all at tt against 207,778 for charge.sp (ngspice's rusage, on copies of the two tt decks with the balanced cell). `make charge` still runs charge.sp with all three levels and its three-run check at 100 mV. Both columns below are from the balanced cell (extracted), charge.sp's from the runs above and charge_10mv.sp's from `signoff run signoff/acc_cell.toml`, whose spec group took 584 s for the three corners one run at a time.
 
 | corner | charge.sp, q_10mv_ac | charge_10mv.sp, q_10mv_ac | charge.sp check | charge_10mv.sp check |
 |---|---|---|---|---|
