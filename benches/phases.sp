@@ -54,6 +54,10 @@ cw_sink sink 0 15f
 .control
 set num_threads=1
 save v(vddl) v(clkl) v(clk_cmp) v(p0) v(p1) v(p2) v(p1b) v(p2b) v(sink) v(xpg.vsteer) v(vdd)
+save v(p0b) v(xpg.clkn) v(xpg.dl1) v(xpg.dr1) v(xpg.dl2) v(xpg.dr2) v(xpg.clkdb) v(xpg.runb)
++ v(xpg.req) v(xpg.rqs) v(xpg.reqb) v(xpg.off1) v(xpg.s1) v(xpg.off2) v(xpg.s2) v(xpg.on1)
++ v(xpg.on2) v(xpg.vgf) v(xpg.vrep) v(xpg.down1) v(xpg.s3) v(xpg.down2) v(xpg.s4) v(xpg.preb)
++ v(xpg.g5s0) v(xpg.g5s1) v(xpg.y0) v(xpg.q0) v(xpg.p0hi)
 run
 let h = v(vdd)[0]/2
 let hl = v(vddl)[0]/2
@@ -111,7 +115,37 @@ end
 if p0_on < h
   let p0_glitch = 1
 end
+* worst excursion of a phase_gen node past vdd or ground over the whole run
+let rail_excursion_v = 0
+set rail_worst_node = none
+foreach node clkn dl1 dr1 dl2 dr2 clkdb runb req rqs reqb off1 s1 off2 s2 on1 on2 vgf vrep
++ vsteer down1 s3 down2 s4 preb g5s0 g5s1 y0 q0 p0hi
+  let excursion = vecmax(v(xpg.$node)) - v(vdd)[0]
+  if excursion > rail_excursion_v
+    let rail_excursion_v = excursion
+    set rail_worst_node = $node
+  end
+  let excursion = -vecmin(v(xpg.$node))
+  if excursion > rail_excursion_v
+    let rail_excursion_v = excursion
+    set rail_worst_node = $node
+  end
+end
+foreach node clk_cmp p0 p0b p1 p1b p2 p2b
+  let excursion = vecmax(v($node)) - v(vdd)[0]
+  if excursion > rail_excursion_v
+    let rail_excursion_v = excursion
+    set rail_worst_node = $node
+  end
+  let excursion = -vecmin(v($node))
+  if excursion > rail_excursion_v
+    let rail_excursion_v = excursion
+    set rail_worst_node = $node
+  end
+end
+
 print overlap_on_ns overlap_off_ns tp_ns tclk_ns tsteer_ns width_err_ns lead_ns delay_ns
-print p0_gap_ns p0_lead_ns p0_glitch vsteer_v sink_swing_mv
+print p0_gap_ns p0_lead_ns p0_glitch vsteer_v sink_swing_mv rail_excursion_v
+echo rail_worst_node: $rail_worst_node
 .endc
 .end
