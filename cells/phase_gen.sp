@@ -9,11 +9,25 @@ xmnc2 clk_cmp clkn vss vss sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.
 xmpc2 clk_cmp clkn vdd vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * pulse delay behind clk_cmp
-* One slow stage lets the strongarm decide before vc moves, and absorbs a late run edge.
-* Its fall is slower than its rise by the level shifter's own skew, so the pulse keeps the
-* clk high time.
-xmnd clkdb clk vss vss sg13_hv_nmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpd clkdb clk vdd vdd sg13_hv_pmos w=1.65u l=5u ng=1 as=0.56p ad=0.56p ps=3.98u pd=3.98u
+* Two matched halves, each an inverter into an rc, hold the pulse until the strongarm has
+* decided. Each clk edge crosses one rc rising and the other falling, so r*c and the
+* switching point drop out of the pulse width.
+* narrower than xmnd2 to start each pulse about 0.07 ns later than it ends, which centres the
+* level shifter's rise-fall skew over the corners
+xmnd1 dl1 clk vss vss sg13_hv_nmos w=1.6u l=0.6u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+* on-resistance small beside the 7.8 kohm
+xmpd1 dl1 clk vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* rppd for its small temperature coefficient
+xrd1 dl1 dr1 vss rppd w=1u l=30u b=0
+* 150 ff, ten times the next gate, so the edges leave dr1 within the rails
+xcd1 dr1 vss cap_cmim w=10u l=10u
+xmnd2 dl2 dr1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd2 dl2 dr1 vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrd2 dl2 dr2 vss rppd w=1u l=30u b=0
+xcd2 dr2 vss cap_cmim w=10u l=10u
+* same as xmnd2 and xmpd2, so both rc nodes cross the same switching point
+xmnd3 clkdb dr2 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpd3 clkdb dr2 vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * pulse request
 xmnr runb run vss vss sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -21,8 +35,10 @@ xmpr runb run vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * nor, high while the delayed clk and run are both high
 xmnq1 req clkdb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnq2 req runb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpq1 rqs clkdb vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpq2 req runb rqs vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* runb on top ties rqs to vdd through a conversion, and holds it near ground between
+* conversions, so the clkdb edges never lift a floating rqs above vdd
+xmpq1 rqs runb vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpq2 req clkdb rqs vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnq3 reqb req vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpq3 reqb req vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -37,9 +53,11 @@ xmn2a off2 reqb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmn2b off2 off1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp2a s2 reqb vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp2b off2 off1 s2 vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn1c on1 off1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2 um holds on1 low as down1 falls under the channel of xmp3b
+xmn1c on1 off1 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1c on1 off1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2c on2 off2 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as xmn1c, against xmp4b
+xmn2c on2 off2 vss vss sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2c on2 off2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * steering gate level
@@ -89,9 +107,10 @@ xmdn2b p2b on2 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmnpr preb pre vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmppr preb pre vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * series pmos widened for the three-high stack
-xmpg5a g5s0 clk vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpg5b g5s1 preb g5s0 vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpg5c y0 on1 g5s1 vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* clk at the bottom, for the same reason as clkdb in the request nor
+xmpg5a g5s0 preb vdd vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpg5b g5s1 on1 g5s0 vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpg5c y0 clk g5s1 vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmng5a y0 clk vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmng5b y0 preb vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmng5c y0 on1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,6 +135,10 @@ xcp1 p0hi vss cap_cmim w=25.8u l=25.8u
 xcp2 p0hi vss cap_cmim w=25.8u l=25.8u
 
 cw_clkn clkn vss 3f
+cw_dl1 dl1 vss 3f
+cw_dr1 dr1 vss 5f
+cw_dl2 dl2 vss 3f
+cw_dr2 dr2 vss 5f
 cw_clkd clkdb vss 3f
 cw_runb runb vss 3f
 cw_req req vss 3f
