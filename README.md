@@ -46,7 +46,7 @@ vc and the sink.
 | sr_latch | NAND latch that holds the decision through reset |
 | level_up | VDDL to VDD shifter with its own input inverter on vddl |
 | level_down | VDD to VDDL inverter for the decision |
-| phase_gen | one slow stage behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive with its off level one PMOS gate-source voltage above u0, clk_cmp |
+| phase_gen | RC delay of two matched halves behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive with its off level one PMOS gate-source voltage above u0, clk_cmp |
 | bias | mirrors the 10 uA reference into every bias current and cascode voltage |
 | julmon_core | analog top (cells/julmon_core.sp) |
 | julmon_ctrl | conversion control, rtl/julmon_ctrl.sv |
@@ -104,7 +104,10 @@ rows stand in signoff/pending with their reasons.
 
 The phase-margin rows and the project's own rows (sink ratios, steering overlap, pulse
 width, precharge gap) are met at every corner, with the figures in the same table; the
-transducer's margin is 62.1 deg at ff_hot against 60.
+transducer's margin is 62.1 deg at ff_hot against 60. The rail_excursion row (no node of
+phase_gen more than 0.3 V past a rail) came after that run, with phase_gen's present delay;
+the phases bench reads 0.213, 0.188 and 0.227 V at tt, ss_cold and ff_hot on the schematic
+(notes/phase-gen-slow-stage.md).
 
 At tt the fine step (0.1387 dB) sits at the centre of its window (0.133 to 0.146 dB), and
 the fast step reads 0.579 dB at 251 ns, within its window (0.563 to 0.584 dB). The project's
