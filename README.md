@@ -155,7 +155,8 @@ The whole of CI simulates 3,922 converter clock periods: conv_fine 1,493 (469.6 
 at tt, offset 969 (30 samples of 32.3 periods), and the trip-level runs of the converter
 benches 177 (13 tries of 0.31 us for each input level, in the whole core). A converter
 clock period costs 262.7 to 271.6 accepted time points (267.7 at tt in conv_fine), above
-the 200 aimed at; that figure stands in signoff/pending. The counts are the periods_total,
+the 200 aimed at; that figure stands in signoff/pending. With phase_gen's present RC delay,
+conv_fine costs 286.3 points a period at tt (`signoff sim`, notes/phase-gen-slow-stage.md). The counts are the periods_total,
 trip_periods and points_per_period figures that benches/conv.tcl prints for each run
 (ngspice's `rusage all`), and the offset deck's 16.15 us a sample. Every bench has a
 time-out of at least twice its time with the machine full (conv_fine and transfer 60

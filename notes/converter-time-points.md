@@ -19,3 +19,5 @@ Raising trtol cuts the edge windows: 238 points a period at 10, 197 at 15 and 17
 A larger maximum step (25 or 50 ns) stopped every run on a time step at a clock edge within 10 us, with or without a different digital clock source, so the tran line keeps 10 ns. A larger chgtol (1e-13) stopped at the first pulse; abstol 1e-10, maxord 3 and a delay on the digital clock changed nothing. A 1 ns clk ramp saved 2 points and moved vc by 54 uV after 19 pulses.
 
 A level shifter with each output one inverter from its latch node saved 13 points a period, but its rising and falling delays differ, so the steered pulse grew by about 1 ns (vc 1.7 mV lower after 19 pulses). That moves the 10 mV count by about 1.2 and would carry the pulse_width row (-0.34 ns at tt) past 0.5 ns, so the level shifter keeps its balanced two-stage outputs. The phases bench was not run on it.
+
+The histogram above is of the old slow stage. With phase_gen's present RC delay, whose three inverters switch about 1.2 ns apart, conv_fine costs 286.3 points a period at tt, 289.4 at ss_cold and 288.9 at ff_hot (notes/phase-gen-slow-stage.md). The trtol trials have not been repeated on it.

@@ -40,3 +40,22 @@ benches/phases.sp prints rail_excursion_v, the worst distance by which any inter
 | ss bcs 3.6 V 85 C | new | 0.179 | 0.292 | -0.038 | 3.53 | 0.760 | 0.212 | off1 |
 
 p0_glitch reads 0 at every corner with both stages. The pulse width spans -0.385 to +0.389 ns over the seven corners, against -0.426 to +0.327 ns before, so the narrowest margin to 0.5 ns grows from 0.074 ns to 0.111 ns, while ff_hot alone loses 0.010 ns. The overlaps shrink by about 0.07 ns at the start of a pulse and 0.1 ns at its end, from the faster on1 and on2 falls. The worst node is now off1, 0.19 to 0.23 V below ground, which off2's fall reaches through the channel of xmp2b.
+
+## Converter
+
+conv_fine with the new delay (`signoff sim signoff/julmon.toml conv_fine --corner C`, extracted acc_cell, transducer_amp and transducer_path, other cells from their schematics) against the CI run of the old stage:
+
+| figure | tt | ss_cold | ff_hot | old stage (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| err_10mv_db | +0.2759 | +0.1732 | -0.2353 | +0.276, +0.173, -0.235 |
+| step_db | 0.13878 | 0.08703 | 0.23429 | 0.1387, 0.0870, 0.2342 |
+| tconv_us | 148.5 | 236.0 | 88.0 | 148.5, 236.5, 88.0 |
+| idd_ua | 197.55 | 193.75 | 202.73 | 194.7, 191.1, 199.8 |
+| decade_ratio | 1.00000 | 0.99565 | 1.00000 | 1.000, 1.000, 1.000 |
+| codes at 1.0 V, 100 mV, 10 mV | 8, 152, 296 | 12, 242, 471 | 5, 90, 175 | |
+| counts at 1.0 V, 100 mV, 10 mV | 7.0876, 151.5328, 295.3137 | 11.3600, 241.7223, 470.9561 | 4.1856, 89.7373, 174.9167 | |
+| clock periods | 469.6 | 738.6 | 283.7 | 469.6, 739.6, 283.6 |
+| points_per_period | 286.3 | 289.4 | 288.9 | 267.7 at tt |
+
+Every row of conv_fine holds at the three corners. The supply current rises by about 3 uA; charging the two 150 fF nodes to vdd once a period accounts for 2 uA of it, and the crossover current of the two inverters that they drive for most of the rest. A clock period costs about 7% more accepted time points, most likely because the delay now switches three inverters about 1.2 ns apart where the slow stage switched once. decade_ratio at ss_cold is one code of 230 (471 - 242 against 242 - 12).
+
