@@ -59,3 +59,4 @@ conv_fine with the new delay (`signoff sim signoff/julmon.toml conv_fine --corne
 
 Every row of conv_fine holds at the three corners. The supply current rises by about 3 uA; charging the two 150 fF nodes to vdd once a period accounts for 2 uA of it, and the crossover current of the two inverters that they drive for most of the rest. A clock period costs about 7% more accepted time points, most likely because the delay now switches three inverters about 1.2 ns apart where the slow stage switched once. decade_ratio at ss_cold is one code of 230 (471 - 242 against 242 - 12).
 
+The charge bench (`signoff sim signoff/julmon.toml charge --corner C --samples 0`, extracted acc_cell) reads -7.1, -47.5 and -48.1 aC at 10 mV, 100 mV and 1.12 V at tt and -13.9, -51.4 and -52.7 aC at ss_cold, against -7.2, -47.6 and -48.8 aC and -13.8, -52.2 and -53.2 aC with the old stage, so the shorter overlaps leave the charge per pulse where it was.
