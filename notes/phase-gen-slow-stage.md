@@ -8,7 +8,7 @@ The delay is now two matched halves, each an inverter into an RC (rppd, 1 by 30 
 
 What is left of the pulse width error is the level shifter's own skew, which those hand runs put at +0.56 ns (ff, 3.0 V, 85 C) down to -0.26 ns (ss, 3.6 V, -40 C), and which this delay does not track. The first driver's NMOS is 1.6 um against 2 um in the second half, which starts each pulse later than it ends and puts the seven corners evenly about the centre of the 0.5 ns window.
 
-Three neighbouring nodes also went past the rails once clkdb and clk switched faster, each from a gate's channel coupling onto a node with little to hold it:
+With the new delay alone, hand runs of the phases bench put three more nodes near or past 0.3 V, each from a gate's channel coupling onto a node with little to hold it: g5s0 0.35 V above vdd and rqs 0.29 V above it at tt, once clk and clkdb switched faster, and on2 0.29 V below ground at ff_hot, as with the old stage.
 
 | node | mechanism | change |
 |---|---|---|
