@@ -46,7 +46,7 @@ vc and the sink.
 | sr_latch | NAND latch that holds the decision through reset |
 | level_up | VDDL to VDD shifter with its own input inverter on vddl |
 | level_down | VDD to VDDL inverter for the decision |
-| phase_gen | one slow stage behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive with its off level one PMOS gate-source voltage above u0, clk_cmp |
+| phase_gen | RC delay of two matched halves behind clk_cmp, make-before-break NOR pair, NMOS drivers of the steering gates from vsteer (a replica of vcasn), SW0 drive with its off level one PMOS gate-source voltage above u0, clk_cmp |
 | bias | mirrors the 10 uA reference into every bias current and cascode voltage |
 | julmon_core | analog top (cells/julmon_core.sp) |
 | julmon_ctrl | conversion control, rtl/julmon_ctrl.sv |
@@ -104,7 +104,10 @@ rows stand in signoff/pending with their reasons.
 
 The phase-margin rows and the project's own rows (sink ratios, steering overlap, pulse
 width, precharge gap) are met at every corner, with the figures in the same table; the
-transducer's margin is 62.1 deg at ff_hot against 60.
+transducer's margin is 62.1 deg at ff_hot against 60. The rail_excursion row (no node of
+phase_gen more than 0.3 V past a rail) came after that run, with phase_gen's present delay;
+the phases bench reads 0.213, 0.188 and 0.227 V at tt, ss_cold and ff_hot on the schematic
+(notes/phase-gen-slow-stage.md).
 
 At tt the fine step (0.1387 dB) sits at the centre of its window (0.133 to 0.146 dB), and
 the fast step reads 0.579 dB at 251 ns, within its window (0.563 to 0.584 dB). The project's
@@ -154,7 +157,8 @@ The whole of CI simulates 3,922 converter clock periods: conv_fine 1,493 (469.6 
 at tt, offset 969 (30 samples of 32.3 periods), and the trip-level runs of the converter
 benches 177 (13 tries of 0.31 us for each input level, in the whole core). A converter
 clock period costs 262.7 to 271.6 accepted time points (267.7 at tt in conv_fine), above
-the 200 aimed at; that figure stands in signoff/pending. The counts are the periods_total,
+the 200 aimed at; that figure stands in signoff/pending. With phase_gen's present RC delay,
+conv_fine costs 286.3 points a period at tt (`signoff sim`, notes/phase-gen-slow-stage.md). The counts are the periods_total,
 trip_periods and points_per_period figures that benches/conv.tcl prints for each run
 (ngspice's `rusage all`), and the offset deck's 16.15 us a sample. Every bench has a
 time-out of at least twice its time with the machine full (conv_fine and transfer 60
