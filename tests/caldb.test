@@ -169,4 +169,20 @@ test caldb-worst-2 {the worst phase is the same for records in either order} -bo
     list [format %.4f [caldb::worst_phase_db $forward 0.01]] [format %.4f [caldb::worst_phase_db $backward 0.01]]
 } -result {-0.2353 -0.2353}
 
+test caldb-log-1 {log-spaced inputs read the level they were converted at} -body {
+    # the 46.4 mV count taken at half that input reads 6.02 dB low
+    set text [join [list [record 1.0 [ideal_count 1.0]] [record 0.1 [ideal_count 0.1]] \
+        [record 0.464 [ideal_count 0.464]] [record 0.0464 [ideal_count 0.0232]] \
+        [record 0.0215 [ideal_count 0.0215]]] \n]
+    set records [caldb::parse $text]
+    list [near [caldb::error_db $records 0.464] 0.0] [format %.4f [caldb::error_db $records 0.0464]] \
+        [near [caldb::error_db $records 0.0215] 0.0]
+} -result {1 -6.0206 1}
+
+test caldb-log-2 {a count taken at twice the input reads high by the same amount} -body {
+    set text [join [list [record 0.0215 [ideal_count 0.043]] [record 0.1 [ideal_count 0.1]] \
+        [record 1.0 [ideal_count 1.0]]] \n]
+    format %.4f [caldb::error_db [caldb::parse $text] 0.0215]
+} -result 6.0206
+
 cleanupTests
