@@ -9,7 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set benches {
     conv_fine {fine {1.0 0.1 0.01} {250e-9}}
     conv_fast {fast {1.0 0.01} {249e-9 251e-9}}
-    transfer  {fine {1.0 0.7 0.5 0.3 0.2 0.1 0.01} {250e-9}}
+    transfer  {fine {1.0 0.464 0.215 0.1 0.0464 0.0215 0.01} {250e-9}}
     demo      {fine {0.1} {250e-9}}
 }
 set bench [lindex $argv 0]
@@ -18,6 +18,11 @@ if {![dict exists $benches $bench]} {
     exit 2
 }
 lassign [dict get $benches $bench] mode inputs high_times
+
+# input in millivolts for figure and run names, with p for the decimal point (46p4mv)
+proc label {vin} {
+    string map {. p} [format %gmv [expr {$vin * 1000}]]
+}
 
 set period 500e-9
 set reltol 5e-4
@@ -105,7 +110,7 @@ proc trip_levels {inputs mode} {
     global folder period trip_points
     set result [dict create]
     foreach vin $inputs {
-        set name [format "trip_%s_%gmv" $mode [expr {$vin * 1000}]]
+        set name [format "trip_%s_%s" $mode [label $vin]]
         set values [spicerun::run $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]
         foreach key {level step_mv accepted_points} {
             if {![dict exists $values $key]} {
@@ -125,7 +130,8 @@ proc deck {vin mode high reltol} {
     global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
-    set duty [format %.4f [expr {$high / $period}]]
+    set width [format %.4g [expr {$high - 2e-9}]]
+    set delay [format %.4g [expr {750e-9 - $high}]]
     set level [expr {0.5 + $vin}]
     return [subst -nocommands {* julmon conversion, $mode mode, vin = $vin V above vcm
 .include $env(SIGNOFF_HEADER)
@@ -144,14 +150,11 @@ cref ibias 0 1p
 vsig sig 0 $level
 rsrc sig vin 10k
 
-* clock made digital and driven onto clk with 2 ns edges; the logic takes the digital
-* clock directly, so no bridge threshold moves its edges
-vosc_control osc_control 0 1
-aosc osc_control d_clk clock
-.model clock d_osc cntl_array=[0 2] freq_array=[2e6 2e6] duty_cycle=$duty init_phase=180
-+ rise_delay=1p fall_delay=1p
-aclk [d_clk] [clk] clock_driver
-.model clock_driver dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+* clk with 2 ns edges, high for the clk high time between its half-supply points and
+* falling from 750 ns on; the logic takes its clock from the same node at half supply
+vclk clk 0 pulse(0 {vddl} $delay 2n 2n $width $period)
+aclk [clk] [d_clk] clock_in
+.model clock_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1p fall_delay=1p
 vrst rst_n 0 pwl(0 0 600n 0 602n {vddl})
 vmode mode 0 {$fast*vddl}
 
@@ -179,15 +182,16 @@ aslow [d_valid] [valid_late] late
 * every conversion follows a 10 mV one, the longest recovery of the precharge
 .ic v(xcore.vc)=0.51
 
-* The logic's bridges force trtol to 1, which triples the time points, so the usual
-* truncation error is restored.
-.option xtrtol=7 reltol=$reltol
+* The logic's bridges force trtol to 1, which triples the time points, so xtrtol sets it
+* again. At 15 a step can grow across a switching edge, fail to converge, and take the run
+* down to "timestep too small", so 12 is used with a 20 ns maximum step between edges.
+.option xtrtol=12 reltol=$reltol
 
 .control
 save v(vddl) v(pre) v(valid) v(valid_late) v(over) v(under) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)
 stop when v(valid_late) > 0.5
-tran 10n $stop 0 10n uic
+tran 10n $stop 0 20n uic
 let half = v(vddl)[0]/2
 meas tran t_pre when v(pre)=$&half rise=1
 meas tran t_valid when v(valid)=0.5 rise=1
@@ -226,7 +230,7 @@ rusage all
 
 proc convert {vin mode high level} {
     global folder period
-    set name [format "%s_%gmv_%gns" $mode [expr {$vin * 1000}] [expr {$high * 1e9}]]
+    set name [format "%s_%s_%gns" $mode [label $vin] [expr {$high * 1e9}]]
     # A run that stops on "timestep too small" is run once more at half the tolerance;
     # any other failure, or a second one, ends the bench.
     global reltol
@@ -270,7 +274,7 @@ proc convert {vin mode high level} {
 set trip_points 0
 set levels [trip_levels $inputs $mode]
 foreach vin $inputs {
-    puts [format "trip_level_%gmv_mv = %.4f" [expr {$vin * 1000}] [expr {[dict get $levels $vin] * 1000}]]
+    puts [format "trip_level_%s_mv = %.4f" [label $vin] [expr {[dict get $levels $vin] * 1000}]]
 }
 
 set results [dict create]
@@ -280,7 +284,7 @@ foreach high $high_times {
     foreach vin $inputs {
         set result [convert $vin $mode $high [dict get $levels $vin]]
         dict set results $high $vin $result
-        set label [format "%gmv" [expr {$vin * 1000}]]
+        set label [label $vin]
         if {$high != 250e-9} {
             append label [format "_%gns" [expr {$high * 1e9}]]
         }
@@ -359,6 +363,13 @@ if {$bench eq "transfer"} {
         lappend pairs $vin [field 250e-9 $vin code]
     }
     puts [format "fit_err_db = %.4f" [expr {abs([caldb::fit_error_db $pairs])}]]
+
+    # calibrated error of every other input, from its unrounded count
+    set counts [caldb::parse [records count]]
+    foreach vin $inputs {
+        if {$vin == $caldb::full_scale || $vin == $caldb::low_point} continue
+        puts [format "cal_err_%s_db = %.4f" [label $vin] [caldb::error_db $counts $vin]]
+    }
 }
 if {$bench eq "demo"} {
     # the code's bin centre at the plan's typical fine step of 0.139 dB
