@@ -126,7 +126,7 @@ proc trip_levels {inputs mode} {
     return $result
 }
 
-proc deck {vin mode high reltol} {
+proc deck {vin mode high reltol {xtrtol 12} {step 20n}} {
     global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
@@ -183,15 +183,15 @@ aslow [d_valid] [valid_late] late
 .ic v(xcore.vc)=0.51
 
 * The logic's bridges force trtol to 1, which triples the time points, so xtrtol sets it
-* again. At 15 a step can grow across a switching edge, fail to converge, and take the run
-* down to "timestep too small", so 12 is used with a 20 ns maximum step between edges.
-.option xtrtol=12 reltol=$reltol
+* again. A larger one lets a step grow across a switching edge, fail to converge, and take
+* the run down to "timestep too small".
+.option xtrtol=$xtrtol reltol=$reltol
 
 .control
 save v(vddl) v(pre) v(valid) v(valid_late) v(over) v(under) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)
 stop when v(valid_late) > 0.5
-tran 10n $stop 0 20n uic
+tran 10n $stop 0 $step uic
 let half = v(vddl)[0]/2
 meas tran t_pre when v(pre)=$&half rise=1
 meas tran t_valid when v(valid)=0.5 rise=1
@@ -231,16 +231,16 @@ rusage all
 proc convert {vin mode high level} {
     global folder period
     set name [format "%s_%s_%gns" $mode [label $vin] [expr {$high * 1e9}]]
-    # A run that stops on "timestep too small" is run once more at half the tolerance;
-    # any other failure, or a second one, ends the bench.
+    # A run that stops on "timestep too small" is run once more at half the tolerance, with
+    # trtol 7 and a 10 ns maximum step; any other failure, or a second one, ends the bench.
     global reltol
     if {[catch {spicerun::run $folder $name [deck $vin $mode $high $reltol]} values]} {
         if {![string match "*Timestep too small*" $values]} {
             error $values
         }
-        puts stderr "conv: $name stopped on a time step; run again at reltol [expr {$reltol / 2}]"
+        puts stderr "conv: $name stopped on a time step; run again at reltol [expr {$reltol / 2}] and trtol 7"
         append name _retry
-        set values [spicerun::run $folder $name [deck $vin $mode $high [expr {$reltol / 2}]]]
+        set values [spicerun::run $folder $name [deck $vin $mode $high [expr {$reltol / 2}] 7 10n]]
     }
     foreach key {t_pre t_valid code flag_over flag_under idd_avg iddl_avg d_trip d_before vc_trip vf_first
         t_end accepted_points} {

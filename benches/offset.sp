@@ -8,7 +8,7 @@ iref vdd ibias 10u
 cref ibias 0 1p
 
 * precharge levels of the two decay windows, 30 mV and 10 mV above vcm
-vu0 u0 0 pwl(0 0.53 3.5u 0.53 3.502u 0.51)
+vu0 u0 0 pwl(0 0.53 4u 0.53 4.002u 0.51)
 
 * input below the decay through both windows, then stepped about vf for the trip search
 vsig sig 0 0.499
@@ -16,8 +16,8 @@ rsrc sig vin 10k
 
 * clock and control pins from the bench, with real edges; no logic acts here
 vclk clk 0 pulse(0 {vddl} 0 2n 2n 248n 500n)
-vpre pre 0 pwl(0 0 253n 0 255n {vddl} 503n {vddl} 505n 0 3753n 0 3755n {vddl} 4003n {vddl} 4005n 0)
-vrun run 0 pwl(0 0 503n 0 505n {vddl} 3.3u {vddl} 3.302u 0 4003n 0 4005n {vddl} 6.8u {vddl} 6.802u 0)
+vpre pre 0 pwl(0 0 253n 0 255n {vddl} 503n {vddl} 505n 0 4253n 0 4255n {vddl} 4503n {vddl} 4505n 0)
+vrun run 0 pwl(0 0 503n 0 505n {vddl} 3.8u {vddl} 3.802u 0 4503n 0 4505n {vddl} 7.8u {vddl} 7.802u 0)
 vfast fast 0 0
 cload_cmp cmp 0 5f
 
@@ -33,14 +33,14 @@ xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 .control
 save v(xcore.vf) v(vcm) v(cmp)
 
-* Comparator trip by bisection, one decision a period from 7.5 us with vc held: the run
+* Comparator trip by bisection, one decision a period from 8.5 us with vc held: the run
 * pauses 100 ns after each decision, reads cmp and sets the next input step from vf.
 * Ten decisions from +-4 mV end within 4 uV of the trip.
 let low = -4m
 let high = 4m
 let k = 0
-stop when time > 7.1u
-tran 10n 12.15u 0 10n
+stop when time > 8.1u
+tran 10n 13.15u 0 10n
 while k < 11
   let last = length(time) - 1
   if k > 0
@@ -55,7 +55,7 @@ while k < 11
     let mid = 0.5*(low + high)
     let input = v(xcore.vf)[last] + mid
     alter vsig dc = $&input
-    let t_next = 7.6u + k*500n
+    let t_next = 8.6u + k*500n
     delete all
     stop when time > $&t_next
     resume
@@ -63,23 +63,23 @@ while k < 11
   let k = k + 1
 end
 
-* Three steps in each window, the first from 30 mV and the second from 10 mV, after three
+* Three steps in each window, the first from 30 mV and the second from 10 mV, after four
 * pulses that let the transducer's current settle from the precharge. The first steps of
 * a window read up to 1 mV of shift at ss_cold.
 let level = v(xcore.vf) - v(vcm)
 let sum_high = 0
 let sum_low = 0
-let k = 3
-while k <= 6
+let k = 4
+while k <= 7
   let at_high = 500n + k*500n - 2n
-  let at_low = 4u + k*500n - 2n
+  let at_low = 4.5u + k*500n - 2n
   meas tran level_high find level at=$&at_high
   meas tran level_low find level at=$&at_low
-  if k = 3
+  if k = 4
     let first_high = level_high
     let first_low = level_low
   end
-  if k < 6
+  if k < 7
     let sum_high = sum_high + level_high
     let sum_low = sum_low + level_low
   else

@@ -1,10 +1,10 @@
 # Time points of a converter clock period
 
-A converter clock period costs about 268 accepted time points at tt (conv.tcl, reltol 5e-4, trtol 7), against the 200 that the CI budget allows. A histogram of the accepted points of a 100 mV fine conversion against the time within the period shows where they go.
+A converter clock period cost about 268 accepted time points at tt (conv.tcl, reltol 5e-4, xtrtol 7, 10 ns maximum step), against the 200 that the CI budget allows. A histogram of the accepted points of a 100 mV fine conversion against the time within the period shows where they go.
 
 | window after the clk edge | points | what switches |
 |---|---|---|
-| rising, 0 to 2 ns | 11 | clk ramp of the clock bridge |
+| rising, 0 to 2 ns | 11 | clk ramp |
 | rising, 2 to 5 ns | 65 | clk level shifter (2.9 ns), clk_cmp (3.3 ns), StrongARM decision (3.9 ns) |
 | rising, 5 to 10 ns | 38 | phase generator's slow stage (5.8 ns), make-before-break pair and steering gates (6.8 to 7.0 ns) |
 | falling, 0 to 2 ns | 11 | clk ramp |
@@ -14,8 +14,44 @@ A converter clock period costs about 268 accepted time points at tt (conv.tcl, r
 
 The SR latch and level_down switch only at the trip, so they cost nothing in the other periods.
 
-Raising trtol cuts the edge windows: 238 points a period at 10, 197 at 15 and 172 at 20 on the first 20 us of that conversion, with vc at the end within 7 uV of the run at 7. At 1.0 V and 100 mV the unrounded counts of conv_fine at trtol 15 moved by 0.0001. But at 20 the 100 mV and 10 mV conversions at tt and the first pulse at ss_cold stopped on "timestep too small", and at 15 the 100 mV and 10 mV conversions of conv_fine at tt still stopped, 0.9 ns after a falling clk edge 41.25 us in and 0.9 ns after a rising one 23.0 us in. The stop at ss_cold lies where the phase generator's slow stage hands over to its make-before-break pair, whose nodes were taken in steps of 0.2 to 0.4 ns just before it. Each stop costs the points run so far and a second run at half the tolerance, so trtol stays at 7.
+## Time-step stops at a larger trtol
 
-A larger maximum step (25 or 50 ns) stopped every run on a time step at a clock edge within 10 us, with or without a different digital clock source, so the tran line keeps 10 ns. A larger chgtol (1e-13) stopped at the first pulse; abstol 1e-10, maxord 3 and a delay on the digital clock changed nothing. A 1 ns clk ramp saved 2 points and moved vc by 54 uV after 19 pulses.
+Raising xtrtol cuts the edge windows: 238 points a period at 10, 197 at 15 and 172 at 20 on the first 20 us of that conversion. At 15, conversions of 100 mV and 10 mV at tt stopped on "timestep too small" about 1 ns after a clk edge, and at 20 the first pulse at ss_cold stopped as well.
+
+The stop does not come from the clock bridge or the logic. With clk from a pulse source and the logic clocked through an adc_bridge at half supply, the 100 mV conversion at xtrtol 15 still stopped 1.09 ns after a rising edge, 44.50 us in, as clk crossed 0.65 V. The core alone, without any XSPICE device (pulse clk, pwl run and pre, trtol 15, reltol 5e-4), stopped 1.1 ns after the rising edge at 40.00 us, naming node ibias. The last accepted point there shows every node at its normal level, with only the clk level shifter's input stage moving. The same run with rshunt=1e12 or itl4=100 stopped at the same point, and with a 200 ohm, 10 fF clock driver it stopped 3.9 ns after the edge at 78.00 us, at the StrongARM decision.
+
+Each stop follows a Newton failure on a long step across a switching edge, after which every retry fails, down to the 1e-19 s minimum. The retries start from the failed iterate: ngspice's own MOS models start a new time point from values extrapolated from their stored state, but the kit's PSP devices are compiled models loaded through OSDI, whose load takes the previous Newton solution as it stands. A diverged iterate is then the start of every shorter step as well, and the first free node of the netlist (ibias) is named. The bench cannot change that, so it must keep the step through a switching edge short enough for Newton to converge, which only the truncation-error tolerance does.
+
+A larger maximum step (25 or 50 ns) with xtrtol 7 stopped every run on a time step at a clock edge within 10 us, with the former d_osc clock. A larger chgtol (1e-13) stopped at the first pulse; abstol 1e-10, maxord 3 and a delay on the digital clock changed nothing. A 1 ns clk ramp saved 2 points and moved vc by 54 uV after 19 pulses.
+
+## Settings in use
+
+The converter runs use xtrtol 12 with a 20 ns maximum step. The edges cost somewhat more than at 15, and the flat parts of both halves half as much as at 10 ns. clk comes from a pulse source with 2 ns edges, whose width is the clk high time less one edge, so the pulse is as wide as the clk high time between the half-supply points, and the logic takes its clock from the clk node through an adc_bridge at half supply.
+
+| 100 mV fine conversion at tt (demo) | points a period | count |
+|---|---|---|
+| former bench: d_osc clock, xtrtol 7, 10 ns | 268.4 | 151.5995 |
+| pulse clock, xtrtol 15, 10 ns | stopped at 44.50 us | |
+| pulse clock, xtrtol 12, 10 ns | 221.0 | 151.5980 |
+| pulse clock, xtrtol 10, 20 ns | 218.7 | 151.5918 |
+| pulse clock, xtrtol 12, 20 ns | 200.1 | 151.5936 |
+
+The counts are unrounded counts of 152 in every case. The former bench's figure comes from a hand run of its conv_fine at tt.
+
+These settings do not remove the stops. The transfer bench at tt (`signoff sim signoff/julmon.toml transfer --corner tt`) ran its six conversions from 1.0 V to 21.5 mV at 196.6 to 201.0 points a period, but its 10 mV conversion stopped on "timestep too small" 4 ns after a rising clk edge, 149.5 us in, after 59,828 points. The retry at reltol 2.5e-4 ran through at 266 points a period, so the bench read 218.3 points a period over 1,095.9 periods. A retry now runs at trtol 7 with a 10 ns maximum step as well as half the reltol, the settings of the former bench, which ran every CI conversion without a stop.
+
+| unrounded count at tt | former bench | xtrtol 12, 20 ns |
+|---|---|---|
+| 1.0 V fine | 7.0909 | 7.0901 |
+| 100 mV fine | 151.5995 | 151.5936 |
+| 10 mV fine | 295.5852 | 295.5752 (retry) |
+| 1.0 V fast, 249 ns | 1.7062 | 1.7059 |
+| 10 mV fast, 249 ns | 71.3648 | 71.3630 |
+| 1.0 V fast, 251 ns | 1.6931 | 1.6927 |
+| 10 mV fast, 251 ns | 70.7925 | 70.791 |
+
+No code moved. conv_fast at tt read 199.9 points a period without a stop.
+
+## Level shifter
 
 A level shifter with each output one inverter from its latch node saved 13 points a period, but its rising and falling delays differ, so the steered pulse grew by about 1 ns (vc 1.7 mV lower after 19 pulses). That moves the 10 mV count by about 1.2 and would carry the pulse_width row (-0.34 ns at tt) past 0.5 ns, so the level shifter keeps its balanced two-stage outputs. The phases bench was not run on it.

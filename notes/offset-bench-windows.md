@@ -2,4 +2,24 @@
 
 With the drawn core the offset bench read an equivalent offset without mismatch of 3.02 mV at ss_cold, while conv_fine at the same corner met error_10mv. The bench started from zero volts (uic) with vc set by .ic, so the bias, the follower and the transducer were still settling through the first decay window, 1 us later. Started from the operating point with vc held, the same deck read 0.34 mV. The shift taken from one step at a time then read 989, 237, 97 and 71 uV for the four steps of the 10 mV window: after each precharge the transducer's current follows vf with its lag (0.26 us at ss_cold), so the first steps of a window decay faster than the later ones. A conversion trips hundreds of steps after its precharge, where none of this is left.
 
-The bench now starts from the operating point, and each window runs seven pulses and measures the shift over the last four. Nominal vos_mv with the extracted core: 0.103 mV at tt, 0.064 mV at ss_cold and 0.285 mV at ff_hot. Each run costs 32.3 clock periods instead of 26.3.
+The bench then started from the operating point, ran seven pulses in each window and measured the shift over the last four, with the trip search bisected over 13 decisions from +-8 mV. That cost 32.3 clock periods and about 14,000 accepted time points a sample at tt.
+
+## Cheaper windows
+
+Each window now runs six pulses after its precharge and measures the shift over the last three steps, the windows follow each other without idle periods, and the trip search takes ten decisions from +-4 mV (within 4 uV of the trip; the trips of the former bench's 30 samples spread with a sigma of 0.885 mV and lay within 2.71 mV). The deck runs at trtol 12 and prints its accepted time points and clock periods. A run costs 24.2 periods and about 9,000 points.
+
+Nominal vos_mv with the extracted core (`signoff sim signoff/julmon.toml offset --corner CORNER --samples 0`, hand runs of the same decks for the variants):
+
+| deck | tt | ss_cold | ff_hot | periods | points at tt |
+|---|---|---|---|---|---|
+| former, 4 of 7 steps, 13 decisions | 0.1030 | 0.064 | 0.285 | 32.3 | 14,019 |
+| 4 of 7 steps, 11 decisions | 0.1038 | | | 27.2 | 12,002 |
+| the same at reltol 2e-4 | 0.0921 | | | 27.2 | 9,575 |
+| the same with a 20 ns maximum step | 0.1345 | | | 27.2 | 11,446 |
+| the same at trtol 12 | 0.0985 | | | 27.2 | 10,067 |
+| 3 of 6 steps, 10 decisions, trtol 12 | 0.1005 | 0.0759 | 0.2738 | 24.2 | 8,971 |
+| the same at trtol 7 | | 0.0734 | | 24.2 | |
+
+At tt the former deck splits its figure into a shift of 0.0610 mV and a trip of -0.0420 mV, and the new deck into 0.0576 and -0.0430. reltol 2e-4 moved the shift by 10 uV, and a 20 ns maximum step moved the trip by 31 uV, so the bench keeps reltol 1e-4 and the 10 ns step. At ss_cold the shorter settling adds about 10 uV to the shift and trtol 12 about 2.5 uV.
+
+A trip search run during the decay, with the input stepped from vf 300 ns after each edge, read a trip 0.54 mV away from the held search at tt: vf dips after each pulse while the follower takes back the transducer's current, and recovers by about 0.6 mV before the next decision in the 30 mV window. The preamp's 66 ns output pole then needs most of the half period to follow. The trip search therefore stays in a phase of its own with vc held.
