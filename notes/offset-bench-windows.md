@@ -6,20 +6,22 @@ The bench then started from the operating point, ran seven pulses in each window
 
 ## Cheaper windows
 
-Each window now runs six pulses after its precharge and measures the shift over the last three steps, the windows follow each other without idle periods, and the trip search takes ten decisions from +-4 mV (within 4 uV of the trip; the trips of the former bench's 30 samples spread with a sigma of 0.885 mV and lay within 2.71 mV). The deck runs at trtol 12 and prints its accepted time points and clock periods. A run costs 24.2 periods and about 9,000 points.
+Each window now runs seven pulses after its precharge and measures the shift over the last three steps, the windows follow each other without idle periods, and the trip search takes ten decisions from +-4 mV (within 4 uV of the trip; the trips of the former bench's 30 samples spread with a sigma of 0.885 mV and lay within 2.71 mV). The deck runs at trtol 12 and prints its accepted time points and clock periods (length(time), which matched ngspice's rusage count of 6,652 on a hand run). A run costs 26.2 periods and about 9,700 points.
 
 Nominal vos_mv with the extracted core (`signoff sim signoff/julmon.toml offset --corner CORNER --samples 0`, hand runs of the same decks for the variants):
 
 | deck | tt | ss_cold | ff_hot | periods | points at tt |
 |---|---|---|---|---|---|
-| former, 4 of 7 steps, 13 decisions | 0.1030 | 0.064 | 0.285 | 32.3 | 14,019 |
+| former, 4 of 8 steps, 13 decisions | 0.1030 | 0.064 | 0.285 | 32.3 | 14,019 |
 | 4 of 7 steps, 11 decisions | 0.1038 | | | 27.2 | 12,002 |
 | the same at reltol 2e-4 | 0.0921 | | | 27.2 | 9,575 |
 | the same with a 20 ns maximum step | 0.1345 | | | 27.2 | 11,446 |
 | the same at trtol 12 | 0.0985 | | | 27.2 | 10,067 |
 | 3 of 6 steps, 10 decisions, trtol 12 | 0.1005 | 0.0759 | 0.2738 | 24.2 | 8,971 |
-| the same at trtol 7 | | 0.0734 | | 24.2 | |
+| 3 of 7 steps, 10 decisions, trtol 12 (in use) | 0.0982 | 0.0627 | 0.2793 | 26.2 | 9,759 |
 
-At tt the former deck splits its figure into a shift of 0.0610 mV and a trip of -0.0420 mV, and the new deck into 0.0576 and -0.0430. reltol 2e-4 moved the shift by 10 uV, and a 20 ns maximum step moved the trip by 31 uV, so the bench keeps reltol 1e-4 and the 10 ns step. At ss_cold the shorter settling adds about 10 uV to the shift and trtol 12 about 2.5 uV.
+At tt the former deck splits its figure into a shift of 0.0610 mV and a trip of -0.0420 mV, and the deck in use into 0.0553 and -0.0430. reltol 2e-4 moved the shift by 10 uV, and a 20 ns maximum step moved the trip by 31 uV, so the bench keeps reltol 1e-4 and the 10 ns step.
+
+Over the 30 fixed-seed samples at tt the deck with three settling pulses read a sigma of 2.460 mV and a mean of -1.287 mV, against 2.490 and -1.328 from the former deck, but two samples with a large negative shift read 0.43 and 0.38 mV less of it. In those samples the transducer's current settles more slowly after the precharge. Sample 5 read a shift of -3.391 mV with three settling pulses, -3.719 with four, -3.818 on the former deck and -4.219 with seven, so even the former deck stops short of the asymptote there. The bench uses four settling pulses.
 
 A trip search run during the decay, with the input stepped from vf 300 ns after each edge, read a trip 0.54 mV away from the held search at tt: vf dips after each pulse while the follower takes back the transducer's current, and recovers by about 0.6 mV before the next decision in the 30 mV window. The preamp's 66 ns output pole then needs most of the half period to follow. The trip search therefore stays in a phase of its own with vc held.
