@@ -22,6 +22,6 @@ Nominal vos_mv with the extracted core (`signoff sim signoff/julmon.toml offset 
 
 At tt the former deck splits its figure into a shift of 0.0610 mV and a trip of -0.0420 mV, and the deck in use into 0.0553 and -0.0430. reltol 2e-4 moved the shift by 10 uV, and a 20 ns maximum step moved the trip by 31 uV, so the bench keeps reltol 1e-4 and the 10 ns step.
 
-Over the 30 fixed-seed samples at tt the deck with three settling pulses read a sigma of 2.460 mV and a mean of -1.287 mV, against 2.490 and -1.328 from the former deck, but two samples with a large negative shift read 0.43 and 0.38 mV less of it. In those samples the transducer's current settles more slowly after the precharge. Sample 5 read a shift of -3.391 mV with three settling pulses, -3.719 with four, -3.818 on the former deck and -4.219 with seven, so even the former deck stops short of the asymptote there. The bench uses four settling pulses.
+Over the 30 fixed-seed samples at tt the deck with three settling pulses read a sigma of 2.460 mV and a mean of -1.287 mV, against 2.490 and -1.328 from the former deck, but two samples with a large negative shift read 0.43 and 0.38 mV less of it. In those samples the transducer's current settles more slowly after the precharge. Sample 5 read a shift of -3.391 mV with three settling pulses, -3.719 with four, -3.818 on the former deck and -4.219 with seven, so even the former deck stops short of the asymptote there. The bench uses four settling pulses. On the same 30 seeds it reads a sigma of 2.482 mV and a mean of -1.324 mV (`signoff sim signoff/julmon.toml offset --corner tt --samples 30 -j 2`), and each sample's vos_mv lies within 0.10 mV of the former deck's (4 uV on average, 24 uV sigma).
 
 A trip search run during the decay, with the input stepped from vf 300 ns after each edge, read a trip 0.54 mV away from the held search at tt: vf dips after each pulse while the follower takes back the transducer's current, and recovers by about 0.6 mV before the next decision in the 30 mV window. The preamp's 66 ns output pole then needs most of the half period to follow. The trip search therefore stays in a phase of its own with vc held.
