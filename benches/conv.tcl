@@ -106,12 +106,18 @@ rusage all
 }]
 }
 
+# every trip level runs at once, each in its own ngspice process
 proc trip_levels {inputs mode} {
     global folder period trip_points
-    set result [dict create]
+    set runs [dict create]
     foreach vin $inputs {
         set name [format "trip_%s_%s" $mode [label $vin]]
-        set values [spicerun::run $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]
+        dict set runs $vin [list $name [spicerun::start $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]]
+    }
+    set result [dict create]
+    foreach vin $inputs {
+        lassign [dict get $runs $vin] name run
+        set values [spicerun::finish $run]
         foreach key {level step_mv accepted_points} {
             if {![dict exists $values $key]} {
                 error "conv: the trip-level run $name printed no $key"
@@ -126,7 +132,7 @@ proc trip_levels {inputs mode} {
     return $result
 }
 
-proc deck {vin mode high reltol {xtrtol 12} {step 20n}} {
+proc deck {vin mode high reltol {xtrtol 12} {step 10n}} {
     global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
@@ -228,16 +234,30 @@ rusage all
 }]
 }
 
-proc convert {vin mode high level} {
-    global folder period
-    set name [format "%s_%s_%gns" $mode [label $vin] [expr {$high * 1e9}]]
+proc run_name {vin mode high} {
+    format "%s_%s_%gns" $mode [label $vin] [expr {$high * 1e9}]
+}
+
+proc launch {vin mode high} {
+    global folder reltol
+    set name [run_name $vin $mode $high]
+    spicerun::start $folder $name [deck $vin $mode $high $reltol]
+}
+
+proc convert {vin mode high level run} {
+    global folder period reltol
+    set name [run_name $vin $mode $high]
     # A run that stops on "timestep too small" is run once more at half the tolerance, with
     # trtol 7 and a 10 ns maximum step; any other failure, or a second one, ends the bench.
-    global reltol
-    if {[catch {spicerun::run $folder $name [deck $vin $mode $high $reltol]} values]} {
+    # The stopped run's time points are counted with the retry's.
+    set stopped_points 0
+    set retried 0
+    if {[catch {spicerun::finish $run} values]} {
         if {![string match "*Timestep too small*" $values]} {
             error $values
         }
+        set stopped_points [spicerun::points $folder $name]
+        set retried 1
         puts stderr "conv: $name stopped on a time step; run again at reltol [expr {$reltol / 2}] and trtol 7"
         append name _retry
         set values [spicerun::run $folder $name [deck $vin $mode $high [expr {$reltol / 2}] 7 10n]]
@@ -266,7 +286,8 @@ proc convert {vin mode high level} {
     # of output, about 10 uV at the input, is allowed beyond the trip step.
     set count [caldb::unrounded_count $code $d_before $d_trip $level 200e-6]
     return [dict create name $name code $code count $count tconv [expr {$t_valid - $t_pre}] \
-        periods [expr {$t_end / $period}] points $accepted_points \
+        periods [expr {$t_end / $period}] points [expr {$accepted_points + $stopped_points}] \
+        retried $retried \
         over [expr {$flag_over > 0.5}] under [expr {$flag_under > 0.5}] \
         idd [expr {-($idd_avg + $iddl_avg)}] vf_first [expr {$vf_first - 0.5}]]
 }
@@ -280,9 +301,16 @@ foreach vin $inputs {
 set results [dict create]
 set periods_total 0.0
 set points_total 0
+# every conversion of the bench runs at once, each in its own ngspice process
+set runs [dict create]
 foreach high $high_times {
     foreach vin $inputs {
-        set result [convert $vin $mode $high [dict get $levels $vin]]
+        dict set runs $high $vin [launch $vin $mode $high]
+    }
+}
+foreach high $high_times {
+    foreach vin $inputs {
+        set result [convert $vin $mode $high [dict get $levels $vin] [dict get $runs $high $vin]]
         dict set results $high $vin $result
         set label [label $vin]
         if {$high != 250e-9} {
@@ -295,6 +323,7 @@ foreach high $high_times {
         puts [format "u0_held_%s_mv = %.3f" $label [expr {[dict get $result vf_first] * 1000}]]
         puts [format "periods_%s = %.1f" $label [dict get $result periods]]
         puts [format "points_%s = %d" $label [dict get $result points]]
+        puts [format "retried_%s = %d" $label [dict get $result retried]]
         set periods_total [expr {$periods_total + [dict get $result periods]}]
         incr points_total [dict get $result points]
     }

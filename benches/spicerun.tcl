@@ -4,27 +4,57 @@ namespace eval spicerun {}
 # with the accepted and rejected time points of rusage as accepted_points and
 # rejected_points. Any error line, a non-zero exit or a run that printed nothing fails.
 proc spicerun::run {folder name text} {
+    finish [start $folder $name $text]
+}
+
+# start a run in the background; finish waits for it and reads it as run does
+proc spicerun::start {folder name text} {
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set file [open $deck w]
     puts $file $text
     close $file
-    set here [pwd]
-    cd $folder
-    set status [catch {exec -ignorestderr ngspice -b $name.sp >& $log} message]
-    cd $here
+    set command [format {cd %s && exec ngspice -b %s.sp > %s.log 2>&1} \
+        [shell_quote $folder] [shell_quote $name] [shell_quote $name]]
+    set channel [open [list | sh -c $command] r]
+    return [list $channel $folder $name]
+}
+
+proc spicerun::finish {run} {
+    lassign $run channel folder name
+    set status [catch {close $channel} message]
+    set log [file join $folder $name.log]
     set file [open $log]
     set output [read $file]
     close $file
     # a failed run names the first error line of its log, so that a time-step stop is seen
     if {$status} {
         set reason [lindex [split $message \n] 0]
+        if {$reason eq ""} {
+            set reason "ngspice exited non-zero"
+        }
         if {[catch {values $name $output} detail]} {
             set reason $detail
         }
         error "spicerun: ngspice failed on $name: $reason; see $log"
     }
     return [values $name $output]
+}
+
+# accepted time points that a run's log reports, stopped runs included; 0 where rusage
+# was never reached
+proc spicerun::points {folder name} {
+    set file [open [file join $folder $name.log]]
+    set output [read $file]
+    close $file
+    set points 0
+    foreach line [split $output \n] {
+        regexp {^\s*Accepted timepoints\s*=\s*(\d+)\s*$} $line -> points
+    }
+    return $points
+}
+
+proc spicerun::shell_quote {text} {
+    return '[string map {' '\\''} $text]'
 }
 
 proc spicerun::values {name output} {

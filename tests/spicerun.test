@@ -35,4 +35,27 @@ test spicerun-run-1 {a run that exits non-zero names its first error line} -body
     spicerun::run $folder stop $deck
 } -returnCodes error -match glob -result {spicerun: ngspice failed on stop: *Timestep too small*}
 
+test spicerun-start-1 {runs started together each return their own figures} -body {
+    set folder [makeDirectory spicerun_both]
+    set first [spicerun::start $folder first "first\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nlet ia = -1000*i(v1)\nprint ia\n.endc\n.end"]
+    set second [spicerun::start $folder second "second\nv1 a 0 3\nr1 a 0 1k\n.control\nop\nlet ia = -1000*i(v1)\nprint ia\n.endc\n.end"]
+    list [format %.3f [dict get [spicerun::finish $second] ia]] [format %.3f [dict get [spicerun::finish $first] ia]]
+} -result {3.000 2.000}
+
+test spicerun-points-1 {a stopped run's accepted time points are read from its log} -body {
+    set folder [makeDirectory spicerun_points]
+    set file [open [file join $folder stopped.log] w]
+    puts $file "doAnalyses: TRAN:  Timestep too small; time = 5e-05\nAccepted timepoints = 20483\nRejected timepoints = 310"
+    close $file
+    spicerun::points $folder stopped
+} -result 20483
+
+test spicerun-points-2 {a log without rusage gives no points} -body {
+    set folder [makeDirectory spicerun_nopoints]
+    set file [open [file join $folder early.log] w]
+    puts $file "Error: no such vector"
+    close $file
+    spicerun::points $folder early
+} -result 0
+
 cleanupTests

@@ -26,7 +26,7 @@ A larger maximum step (25 or 50 ns) with xtrtol 7 stopped every run on a time st
 
 ## Settings in use
 
-The converter runs use xtrtol 12 with a 20 ns maximum step. The edges cost somewhat more than at 15, and the flat parts of both halves half as much as at 10 ns. clk comes from a pulse source with 2 ns edges, whose width is the clk high time less one edge, so the pulse is as wide as the clk high time between the half-supply points, and the logic takes its clock from the clk node through an adc_bridge at half supply.
+These trials ran with phase_gen's former slow stage. clk comes from a pulse source with 2 ns edges, whose width is the clk high time less one edge, so the pulse is as wide as the clk high time between the half-supply points, and the logic takes its clock from the clk node through an adc_bridge at half supply.
 
 | 100 mV fine conversion at tt (demo) | points a period | count |
 |---|---|---|
@@ -56,4 +56,19 @@ No code moved. conv_fast at tt read 199.9 points a period without a stop.
 
 A level shifter with each output one inverter from its latch node saved 13 points a period, but its rising and falling delays differ, so the steered pulse grew by about 1 ns (vc 1.7 mV lower after 19 pulses). That moves the 10 mV count by about 1.2 and would carry the pulse_width row (-0.34 ns at tt) past 0.5 ns, so the level shifter keeps its balanced two-stage outputs. The phases bench was not run on it.
 
-The histogram above is of the old slow stage. With phase_gen's present RC delay, whose three inverters switch about 1.2 ns apart, conv_fine costs 286.3 points a period at tt, 289.4 at ss_cold and 288.9 at ff_hot (notes/phase-gen-slow-stage.md). The trtol trials have not been repeated on it.
+
+## With phase_gen's RC delay
+
+The histogram above is of the old slow stage. With phase_gen's present RC delay, whose three inverters switch about 1.2 ns apart, conv_fine at xtrtol 7 with a 10 ns step and the d_osc clock costs 286.3 points a period at tt, 289.4 at ss_cold and 288.9 at ff_hot (notes/phase-gen-slow-stage.md), with no stop.
+
+At xtrtol 12 with a 20 ns step the 100 mV conversion at tt (demo) stopped exactly at the start of a rising clk edge, 50.00 us in, and its retry at 52.00 us, both with a last step of 2.5e-20 s and over a thousand Newton iterations at that point. Moving the clock's edges by 0.3 ns moved the stop to the start of a falling edge at 47.50 us. A 20 ns step thus lands on an edge's breakpoint from a state that Newton cannot leave. The 100 mV conversion at ss_cold ran through at 216 points a period with the same settings. Hand runs of the first 60 us of the tt conversion (120 periods, ngspice on the deck that conv.tcl wrote):
+
+| xtrtol, maximum step | points a period | stop |
+|---|---|---|
+| 12, 20 ns | | at 50.00 us |
+| 12, 20 ns, edges 0.3 ns later | | at 47.50 us |
+| 12, 15 ns | 222.7 | none |
+| 15, 10 ns | 217.4 | none |
+| 12, 10 ns | 237.1 | none |
+
+The converter runs use xtrtol 12 with a 10 ns maximum step, the setting with the most room from the stops seen, and a stopped run is retried at trtol 7 and half the reltol. Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's. The budget of 200 points a period at tt is not met.

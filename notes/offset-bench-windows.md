@@ -25,3 +25,5 @@ At tt the former deck splits its figure into a shift of 0.0610 mV and a trip of 
 Over the 30 fixed-seed samples at tt the deck with three settling pulses read a sigma of 2.460 mV and a mean of -1.287 mV, against 2.490 and -1.328 from the former deck, but two samples with a large negative shift read 0.43 and 0.38 mV less of it. In those samples the transducer's current settles more slowly after the precharge. Sample 5 read a shift of -3.391 mV with three settling pulses, -3.719 with four, -3.818 on the former deck and -4.219 with seven, so even the former deck stops short of the asymptote there. The bench uses four settling pulses. On the same 30 seeds it reads a sigma of 2.482 mV and a mean of -1.324 mV (`signoff sim signoff/julmon.toml offset --corner tt --samples 30 -j 2`), and each sample's vos_mv lies within 0.10 mV of the former deck's (4 uV on average, 24 uV sigma).
 
 A trip search run during the decay, with the input stepped from vf 300 ns after each edge, read a trip 0.54 mV away from the held search at tt: vf dips after each pulse while the follower takes back the transducer's current, and recovers by about 0.6 mV before the next decision in the 30 mV window. The preamp's 66 ns output pole then needs most of the half period to follow. The trip search therefore stays in a phase of its own with vc held.
+
+The deck at reltol 5e-4 (trtol 12) costs about 6,000 points a sample instead of 9,750, but its nominal figure reads 0.084, 0.049 and 0.338 mV at tt, ss_cold and ff_hot against 0.098, 0.063 and 0.279 mV at 1e-4, the trip search alone moving by 16 uV at tt (`signoff sim signoff/julmon.toml offset --corner CORNER --samples 0` on a copy of the deck). That is more than the budget of systematic offset can spare, so the bench keeps reltol 1e-4.
