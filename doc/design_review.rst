@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of julmon was reviewed twice before and during the first design work, and the
-whole converter once more when it first worked at typical. Each
+whole converter once more when it first worked at typical, and the drawn core once it
+met its rows with the extracted cells. Each
 finding below is a case that fails under the plan as first written, with the fix as
 built and the run that covers it. Results are schematic figures at tt from the runs
 named in the last column, unless another corner is named. Figures that are not met
@@ -280,9 +281,9 @@ the fix, one bench at one corner, unless another run is named.
        ss_cold, +26.0, +26.3 and -7.6 aC at ff_hot, where SW0's leakage added about
        36 aC a period (``notes/vc-leakage.md``). SW0's off level now tracks u0, and
        ff_hot reads -3.0, +2.3 and -5.1 aC; met at every corner on the schematic, and
-       charge_10mv of ``signoff/acc_cell.toml`` on the extracted cell. With the
-       extracted cell the 100 mV and 1.12 V levels read -42 to -53 aC at the three
-       corners, above the 20 aC budget, which stands in ``signoff/pending``.
+       charge_10mv of ``signoff/acc_cell.toml`` on the extracted cell. The first
+       drawn cell read -42 to -53 aC at 100 mV and 1.12 V; the balanced cell of X5
+       reads within 8.5 aC at every level and corner.
    * - W2
      - serious
      - The converter's equivalent offset averaged -1.19 mV at tt, and a constant offset
@@ -415,3 +416,145 @@ the fix, one bench at one corner, unless another run is named.
      - ``tests/caldb.test``; conv_fine with the extracted core, trip level -0.151 to
        -0.173 mV at tt and -0.139 to -0.185 mV at ff_hot at the preamp output, 10 mV
        crossing 0.97 of the trip step at ff_hot.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed once it passed DRC, LVS and every converter row with the
+extracted acc_cell, transducer_amp and transducer_path. Two findings of the review of the
+changes planned for the bottom of the range (F3 and F4) bear on the same repairs and are
+kept here. Figures come from ``signoff sim`` of the named bench and corner on the tree
+that carries the fix, unless another run is named; "extracted" means that the drawn cells
+were simulated from their extraction and the other cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix as built, or the reason for none
+     - test or run, result
+   * - X1
+     - serious
+     - phase_gen's slow stage (one inverter of 0.5/7 and 1.65/5 um devices into clkdb)
+       ran past its rails: clkdb swung from -1.65 V to +4.67 V at tt and by up to
+       1.86 V past a rail at ff_hot, because the long devices' gate area coupled each
+       clk edge onto a node that carried two small gates. The request NOR's gates saw
+       up to 1.5 V above vdd, the stage's drain junctions were forward biased, and the
+       converter's time step stopped there at larger trtol.
+     - Two matched halves, each an inverter into 7.8 kOhm of rppd and 150 fF of
+       cap_cmim, then an inverter into clkdb (phase_gen). Each RC node carries about
+       ten times the gate it feeds. The clk inputs of the request and precharge NORs
+       moved to the bottom of their stacks, and the on1 and on2 pull-downs are 2 um,
+       because three neighbouring nodes came near the rails once the edges were faster
+       (``notes/phase-gen-slow-stage.md``).
+     - phases prints rail_excursion_v over all 34 nodes of phase_gen, held to 0.3 V by
+       the project's row rail_excursion. Before the fix 1.65, 1.44 and 1.86 V at tt,
+       ss_cold and ff_hot (clkdb). After it 0.213, 0.188 and 0.227 V, and 0.188 to
+       0.212 V at the four crossings (off1); met. Every phases row holds at the
+       seven corners (pulse width -0.385 to +0.389 ns). conv_fine with the new stage,
+       extracted: err_10mv_db +0.276, +0.173 and -0.235 dB, step 0.1388, 0.0870 and
+       0.2343 dB, tconv 148.5, 236.0 and 88.0 us, idd 197.6 uA at tt; met.
+   * - X2
+     - serious
+     - CI did not fit a two-core machine: 15,267 to 17,003 s of user CPU time, about 127
+       to 142 minutes on two cores against CI's 120, before the model's transistor
+       conversions and a longer transfer curve. The converter runs took about 800,000
+       accepted time points at 268 a period at tt, and the offset bench's 30 samples
+       printed none.
+     - The clock of the converter runs is a pulse source with the logic clocked from it
+       through an adc_bridge, at xtrtol 12 with a 10 ns maximum step, and a run that
+       stops on a time step is retried at trtol 7 (``notes/converter-time-points.md``).
+       Every conversion and trip search of a bench runs in its own ngspice process at
+       once, so a bench takes its longest conversion. The offset bench runs four
+       settling pulses and three measured steps a window without idle periods and ten
+       trip decisions from +-4 mV (26.2 periods and about 9,750 points a sample instead
+       of 32.3 and 14,000), with the same statistics on the same 30 seeds
+       (``notes/offset-bench-windows.md``). acc_cell's row runs the charge bench's
+       10 mV level alone (X5). The four sign-off configurations run side by side.
+       Every converter-level bench prints its points beside its periods.
+     - CI run of b57b615 (``/usr/bin/time -v`` around ``.ci/run`` on a clean
+       clone, eight cores): 32.7 minutes of wall time and 12,782 s of user CPU time,
+       about 107 minutes on two cores by CPU time alone (not run on two cores). The
+       converter-level runs took 4,075.6 clock periods and 1,189,988 accepted time
+       points (conversions 805,565, trip searches 67,442, offset 316,981), 237.7 a
+       period at tt in conv_fine; both budgets (900,000 and 200) unmet and listed in
+       ``signoff/pending``. offset on the new deck, 30 samples on the tree before
+       phase_gen's change: sigma 2.482 mV against 2.490 mV on the former deck, each
+       sample within 0.10 mV.
+   * - X3
+     - serious
+     - transfer converted 1.0, 0.7, 0.5, 0.3, 0.2, 0.1 and 0.01 V, so function_typ fit
+       six codes from the top decade and one from the bottom, where error matters most
+       and where the mirrors' curvature and the transducer's lag act.
+     - transfer converts 1.0, 0.464, 0.215, 0.1, 0.0464, 0.0215 and 0.01 V and prints
+       each input's calibrated error from its unrounded count beside fit_err_db
+       (``tests/caldb.test`` checks the error at log-spaced inputs against known
+       counts).
+     - transfer in the CI run of b57b615: codes 8 to 296, fit_err_db 0.0125 dB
+       (function_typ met), calibrated errors -0.003, -0.003, +0.009, +0.026 and
+       +0.055 dB at 464, 215, 46.4, 21.5 and 10 mV.
+   * - X4
+     - serious
+     - The planted circuit fault mirror_unit_width widened the fine output unit of the
+       5:1 mirror in the schematic of transducer_path alone, a drawn cell, so LVS
+       failed before any row ran and no figure had to catch it.
+     - The fault is now mirror_unit_count: the mirror netlisted and drawn alike with
+       four input units instead of five (``tests/faults/mirror_unit_count.patch``
+       patches cells/transducer_path.sp and the unit order of layout/julmon_core.tcl,
+       and its build remakes the layout). LVS matches, and the sink ratio row must
+       catch it. swapped_finger stays the layout fault.
+     - ``signoff run signoff/transducer_path.toml``: on a patched copy DRC, LVS and
+       extraction pass and path_ratio_fine reads 0.2500 to 0.2503 against 0.198 to
+       0.202; the faults check passes (caught).
+   * - X5
+     - minor
+     - The drawn acc_cell added about -45 aC a pulse at 100 mV and 1.12 V (-7.2, -47.6
+       and -48.8 aC at tt, extracted), where the schematic read within 10 aC.
+     - A breakdown by coupling, removing one group of extracted capacitors at a time,
+       put the whole of it on the wiring capacitance of the four steering gates to
+       sink: each gate edge couples charge onto sink, which SW1 refills from vc as a
+       pulse starts and SW2 from park as it ends, so the imbalance
+       C(p1,sink) - C(p2,sink) - C(p1b,sink) + C(p2b,sink) (-52 aF) reaches vc at
+       vsteer. Couplings onto vc carry no net charge. The sink bus now runs 1.5 um past
+       the outer gate lines, the four devices on sink stand 6 um apart, and park's bus
+       runs above the row like vc's; the imbalance is -1.7 aF
+       (``notes/charge-per-pulse.md``). acc_cell's row runs the 10 mV level alone
+       (benches/charge_10mv.sp, four runs a corner instead of fifteen, the same
+       figure to the last digit and the 50 aC check).
+     - charge, extracted: -4.2, -0.07 and -0.94 aC at tt, -8.4, -0.82 and -2.83 aC at
+       ss_cold, +0.30, +1.81 and -3.96 aC at ff_hot at 10 mV, 100 mV and 1.12 V, the
+       check reading 49.87 to 49.98 aC; met. ``signoff run signoff/acc_cell.toml``
+       passes with charge_10mv -4.21, -8.44 and +0.30 aC.
+   * - F3
+     - moderate
+     - A slow stage replaced by one RC before an inverter moves the pulse width by
+       0.17 ns (tt) and 0.27 ns (ss_cold) for each 1% of the inverter's switching
+       point, against 0.125 ns left in pulse_width at ff_hot, and tracks the passives
+       while the level shifter's skew tracks the transistors.
+     - Two matched inverting halves (X1), so each clk edge crosses one RC rising and
+       the other falling. The first half's NMOS is 1.6 um against 2 um, which centres
+       the level shifter's remaining skew (+0.56 to -0.26 ns by hand runs) over the
+       corners. That skew is not tracked by the delay.
+     - phases at the three corners and four crossings: the delay's own rise-fall skew
+       at most 0.05 ns by hand runs; pulse_width -0.385 ns at ff_hot (0.010 ns less
+       margin than before) and -0.385 to +0.389 ns over the seven corners (0.111 ns
+       the narrowest margin, against 0.074 ns before); met.
+   * - F4
+     - moderate
+     - trtol 15 stopped 0.9 ns after clk edges at tt, inside the clock bridge's 2 ns
+       ramp and before clk_h moved, so the slow stage's repair alone would not bring
+       the points a period from 268 to 200.
+     - The stop is not the bridge's: with clk from a pulse source, and with the core
+       alone and no XSPICE device, trtol 15 still stopped about 1.1 ns after an edge.
+       Each stop is a Newton failure on a long step across a switching edge from which
+       every shorter retry fails. With the RC delay a 20 ns step stops exactly at an
+       edge's breakpoint. The runs keep xtrtol 12 with a 10 ns step and retry a stop at
+       trtol 7; the budget is not met and stands in ``signoff/pending``.
+     - hand runs of the 100 mV conversion at tt, first 120 periods: 237.1 points a
+       period at xtrtol 12 and 10 ns, 217.4 at 15 and 10 ns, 222.7 at 12 and 15 ns, a
+       stop at 12 and 20 ns;
+       in the CI run of b57b615 two of twelve conv_fast conversions stopped
+       and were run again (406.8 points a period at tt); unmet.

@@ -78,59 +78,71 @@ N + 1 clock periods from the start of its precharge to valid.
 ## Results
 
 Each figure below comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run`
-made on a clean clone beside a read-only copy of shared/ (signoff 1.6c), whose full table is
-in build/signoff/julmon/spec/table.md. Every converter bench (conv_fine, conv_fast,
-transfer, offset) simulates the extracted acc_cell, transducer_amp and transducer_path
-(capacitance only) with the other cells from their schematics; the block benches use the
-same configuration, so any of them that contains a drawn cell simulates its extraction.
-signoff words such a row "met on the schematic" because the other cells are schematics.
-The margin is the worst corner's distance to the limit, as a share of the limit. Unmet
-rows stand in signoff/pending with their reasons.
+made on a clean clone of b57b615 beside a read-only copy of shared/ (signoff 1.6c), whose
+full table is in build/signoff/julmon/spec/table.md. Every converter bench (conv_fine,
+conv_fast, transfer, offset) simulates the extracted acc_cell, transducer_amp and
+transducer_path (capacitance only) with the other cells from their schematics; the block
+benches use the same configuration, so any of them that contains a drawn cell simulates its
+extraction. signoff words such a row "met on the schematic" because the other cells are
+schematics. The margin is the worst corner's distance to the limit, as a share of the
+limit. Unmet rows stand in signoff/pending with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | margin | bench | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, fit error of seven codes | at most 1.0 dB | 0.060 | | | 94% | transfer | met |
-| function, decade ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 0.100 | conv_fine | met |
-| error_10mv, worst phase | +-0.5 dB | +0.276 | +0.173 | -0.235 | 45% | conv_fine | met with the extracted core |
-| step_fine, from counts | at most 0.25 dB | 0.1387 | 0.0870 | 0.2342 | 6.3% | conv_fine | met |
+| function_typ, fit error of seven codes | at most 1.0 dB | 0.0125 | | | 99% | transfer | met |
+| function, decade ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 | conv_fine | met |
+| error_10mv, worst phase | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | conv_fine | met with the extracted core |
+| step_fine, from counts | at most 0.25 dB | 0.1386 | 0.0868 | 0.2341 | 6.4% | conv_fine | met |
 | step_fast, from counts, worst of 249 and 251 ns | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | conv_fast | met |
-| tconv_fine | at most 250 us | 148.5 | 236.5 | 88.0 | 5.4% | conv_fine | met |
+| tconv_fine | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | conv_fine | met |
 | tconv_fast, worst of 249 and 251 ns | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | conv_fast | met |
 | cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
-| offset, sigma of 30 samples | at most 1.2 mV | 2.49 | | | | offset | unmet |
-| idd_fine | at most 250 uA | 194.7 | 191.1 | 199.8 | 20% | conv_fine | met |
+| offset, sigma of 30 samples | at most 1.2 mV | 2.88 | | | | offset | unmet |
+| idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
 | model_agree, model_mismatch | | | | | | model, model_mc | not built |
 | logic and flow rows | | | | | | logic, flow | not built |
 
-The phase-margin rows and the project's own rows (sink ratios, steering overlap, pulse
-width, precharge gap) are met at every corner, with the figures in the same table; the
-transducer's margin is 62.1 deg at ff_hot against 60. The rail_excursion row (no node of
-phase_gen more than 0.3 V past a rail) came after that run, with phase_gen's present delay;
-the phases bench reads 0.213, 0.188 and 0.227 V at tt, ss_cold and ff_hot on the schematic
-(notes/phase-gen-slow-stage.md).
+transfer converts seven inputs evenly spaced in log from 1.0 V to 10 mV (1.0, 0.464,
+0.215, 0.1, 0.0464, 0.0215 and 0.01 V) and prints each input's calibrated error from its
+unrounded count, with the calibration at 1.0 V and 100 mV: -0.003, -0.003, +0.009, +0.026
+and +0.055 dB at 464, 215, 46.4, 21.5 and 10 mV in the same run.
 
-At tt the fine step (0.1387 dB) sits at the centre of its window (0.133 to 0.146 dB), and
-the fast step reads 0.579 dB at 251 ns, within its window (0.563 to 0.584 dB). The project's
-own configuration adds rows for the budgets that the specification's rows depend on: the
-fine and fast sink ratios at U0 within 1% of 1/5 (transducer_dc), and the steering pair's
+The phase-margin rows and the project's own rows are met at every corner, with the
+figures in the same table: the sink ratios, the steering overlap (0.147 to 0.257 ns), the
+pulse width (-0.385 to +0.173 ns against +-0.5 ns), the precharge gap, and rail_excursion,
+the worst distance by which any node of phase_gen leaves the rails (0.188 to 0.227 V
+against 0.3 V). The transducer's margin is 62.1 deg at ff_hot against 60.
+
+At tt the fine step (0.1386 dB) sits at the centre of its window (0.133 to 0.146 dB), and
+the fast step reads 0.579 dB, within its window (0.563 to 0.584 dB). The project's own
+configuration adds rows for the budgets that the specification's rows depend on: the fine
+and fast sink ratios at U0 within 1% of 1/5 (transducer_dc), and the steering pair's
 timing (phases). Each drawn cell has its own configuration (signoff/acc_cell.toml,
-transducer_amp.toml, transducer_path.toml) with DRC, LVS, extraction and one row. Two
-faults are planted there: a layout fault that LVS must catch (tests/faults/swapped_finger.patch,
-one input-pair finger drained into the wrong branch) and a circuit fault that a figure must
-catch (tests/faults/mirror_unit_count.patch, the 5:1 mirror netlisted and drawn alike with
-four input units, which LVS matches and path_ratio_fine reads as 0.250).
+transducer_amp.toml, transducer_path.toml) with DRC, LVS, extraction and one row; all three
+signed off in the same CI run, acc_cell with charge_10mv at -4.20, -8.42 and +0.22 aC.
+Two faults are planted there: a layout fault that LVS must catch
+(tests/faults/swapped_finger.patch, one input-pair finger drained into the wrong branch)
+and a circuit fault that a figure must catch (tests/faults/mirror_unit_count.patch, the 5:1
+mirror netlisted and drawn alike with four input units, which LVS matches and
+path_ratio_fine reads as 0.250). Both are caught.
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
 signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core:
 
 | bench | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|---|
-| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC) | -7.2, -47.6, -48.8 | -13.8, -52.2, -53.2 | -5.1, -42.3, -48.3 | 20, unmet above 10 mV |
+| charge | net charge per pulse at 10 mV, 100 mV, 1.12 V (aC), balanced acc_cell with phase_gen's former delay | -4.2, -0.07, -0.94 | -8.4, -0.82, -2.83 | +0.30, +1.81, -3.96 | 20, met |
 | leak | leakage onto vc at 10 mV (pA), schematic acc_cell | 0.008 | 0.003 | 14.2 | 20, met |
 | cmp_trip | comparator's systematic trip (mV), schematic | -0.0005 | -0.010 | +0.165 | 0.05, unmet at ff_hot |
 | transducer_dc | sink ratio flatness, fine (%) | -0.17 | -0.19 | +0.69 | 0.2, unmet at ff_hot |
 | transducer_dc | lag at 10 mV (us) | 0.25 | 0.26 | 0.36 | 0.15, unmet |
-| offset, no mismatch | equivalent offset (mV) | 0.103 | 0.064 | 0.285 | 0.1, unmet at tt and ff_hot |
+| offset, no mismatch | equivalent offset (mV) | 0.101 | 0.047 | 0.277 | 0.1, unmet at tt and ff_hot |
+
+The charge figures come from before phase_gen's present delay. That delay leaves the charge
+of the first drawn cell as it was (-7.1, -47.5 and -48.1 aC at tt against -7.2, -47.6 and
+-48.8 aC), and with both changes the CI run reads the 10 mV level as above and the
+crossings read every level within 9.4 aC (notes/charge-per-pulse.md). The whole charge
+bench was not run again at the three corners with both changes.
 
 Over 30 fixed-seed samples at tt, transducer_dc gives the transducer amplifier an offset
 sigma of 1.9 mV, and the sink ratio's mismatch a calibrated error at 10 mV with a sigma of
@@ -140,29 +152,47 @@ are the shares behind the offset row (doc/design_review.rst, W3 and W7).
 `make -j4 crossings` ran each block's shortest bench with the drawn core at the corners
 where the ranges cross (ss transistors at 3.6 V and -40 C; ff at 3.0 V and 85 C; ff with
 wcs passives at 3.0 V and -40 C; ss with bcs passives at 3.6 V and 85 C). Its record is
-runs/crossings.txt. Every block kept working there; cmp_noise misses 60 uV at three of them
-and the charge per pulse misses 20 aC above 10 mV at all four, both listed in
-signoff/pending.
+runs/crossings.txt. Every block kept working there, the charge per pulse stays within
+9.4 aC and rail_excursion within 0.212 V; cmp_noise misses 60 uV at three of them, which
+stands in signoff/pending.
 
 ## CI cost
 
-`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 1a12c87,
-beside a read-only copy of shared/, on this machine's eight cores, took 57.97 minutes of
-wall time and 17,003 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
-three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 142 minutes,
-above the 120 minutes CI has; this stands in signoff/pending as ci_two_cores.
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of b57b615,
+beside a read-only copy of shared/, on this machine's eight cores, took 32.7 minutes of
+wall time and 12,782 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
+three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 107 minutes,
+within the 120 minutes CI has, but CI has not been run on a two-core machine; this stands
+in signoff/pending as ci_two_cores.
 
-The whole of CI simulates 3,922 converter clock periods: conv_fine 1,493 (469.6 at tt,
-739.6 at ss_cold, 283.6 at ff_hot), conv_fast 523 (165.2, 253.2 and 104.2), transfer 760.8
-at tt, offset 969 (30 samples of 32.3 periods), and the trip-level runs of the converter
-benches 177 (13 tries of 0.31 us for each input level, in the whole core). A converter
-clock period costs 262.7 to 271.6 accepted time points (267.7 at tt in conv_fine), above
-the 200 aimed at; that figure stands in signoff/pending. With phase_gen's present RC delay,
-conv_fine costs 286.3 points a period at tt (`signoff sim`, notes/phase-gen-slow-stage.md). The counts are the periods_total,
-trip_periods and points_per_period figures that benches/conv.tcl prints for each run
-(ngspice's `rusage all`), and the offset deck's 16.15 us a sample. Every bench has a
-time-out of at least twice its time with the machine full (conv_fine and transfer 60
-minutes, conv_fast 30, charge 20, the other block benches signoff's default of 30).
+The four configurations run side by side, and every conversion and trip search of a
+converter bench runs in its own ngspice process at once. The converter-level runs of that
+CI took these counts (ngspice's `rusage all`, as the benches print them):
+
+| runs | clock periods | accepted time points | points a period |
+|---|---|---|---|
+| conversions of conv_fine, conv_fast and transfer | 3,112.2 | 805,565 | 258.8 |
+| trip searches of the same benches | 177.3 | 67,442 | 380.4 |
+| offset, 30 samples | 786.1 | 316,981 | 403.2 |
+| all | 4,075.6 | 1,189,988 | 292.0 |
+
+A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_cold and
+241.8 at ff_hot), and 237.8 in transfer. Two of conv_fast's twelve conversions (10 mV at
+tt and ss_cold) stopped on a time step and were run again at trtol 7, and their points
+count with the stopped runs', so conv_fast read 406.8 points a period at tt. The totals
+are over the 900,000 points of the budget before the model's conversions are added, and a
+period at tt is over 200; both stand in signoff/pending (time_points, ci_time_points). The
+totals were summed from the build folder of that run with
+
+    grep -ahE '^(periods_total|points_total|trip_periods|trip_points|periods|points) = ' \
+        build/signoff/julmon/spec/conv_*/*/command.log build/signoff/julmon/spec/transfer/*/command.log \
+        build/signoff/julmon/spec/offset/*/run.log | awk '{sum[$1] += $3} END {for (n in sum) print n, sum[n]}'
+
+Every bench has a time-out of at least twice its time in that run, with the machine full:
+conv_fine 90 minutes (32 at ss_cold), conv_fast 60 (26 at ss_cold, one retry included),
+transfer 120 (26), charge_10mv 40 (about 12 a corner), charge 60 (past 20 minutes beside
+a CI run, not timed further), and the other block benches signoff's default of 30 (each
+under a minute).
 
 ## Use
 
@@ -171,7 +201,7 @@ minutes, conv_fast 30, charge 20, the other block benches signoff's default of 3
 | `make` | compiles the control logic for d_cosim, checks that it synthesises, and draws the core (`make layout`, GDS in build/gds) |
 | `make plots` | draws doc/core_layout.png from the GDS (layout/plot_layout.py) |
 | `make demo` | converts 100 mV at tt and prints the code and its dB value |
-| `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
+| `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/, side by side (what `.ci/run` calls) |
 | `make charge` | net charge per pulse on vc at every corner (about 9 minutes a corner), written to runs/charge.txt |
 | `make -j4 crossings` | each block's shortest bench at the four crossings of the ranges, written to runs/crossings.txt, failures too |
 
