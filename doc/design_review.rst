@@ -455,8 +455,10 @@ were simulated from their extraction and the other cells from their schematics.
        ss_cold and ff_hot (clkdb). After it 0.213, 0.188 and 0.227 V, and 0.188 to
        0.212 V at the four crossings (off1); met. Every phases row holds at the
        seven corners (pulse width -0.385 to +0.389 ns). conv_fine with the new stage,
-       extracted: err_10mv_db +0.276, +0.173 and -0.235 dB, step 0.1388, 0.0870 and
-       0.2343 dB, tconv 148.5, 236.0 and 88.0 us, idd 197.6 uA at tt; met.
+       extracted, at the former xtrtol 7: err_10mv_db +0.276, +0.173 and -0.235 dB,
+       step 0.1388, 0.0870 and 0.2343 dB, tconv 148.5, 236.0 and 88.0 us, idd
+       197.6 uA at tt; in the CI run of b57b615 (xtrtol 12, X2) -0.139, -0.087 and
+       -0.235 dB, 0.1386, 0.0868 and 0.2341 dB, 148.5, 236.5 and 88.5 us; met.
    * - X2
      - serious
      - CI did not fit a two-core machine: 15,267 to 17,003 s of user CPU time, about 127
