@@ -72,3 +72,5 @@ At xtrtol 12 with a 20 ns step the 100 mV conversion at tt (demo) stopped exactl
 | 12, 10 ns | 237.1 | none |
 
 The converter runs use xtrtol 12 with a 10 ns maximum step, the setting with the most room from the stops seen, and a stopped run is retried at trtol 7 and half the reltol. Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's. The budget of 200 points a period at tt is not met.
+
+The tolerance moves little. The first 120 us of the 10 mV fine conversion at tt (240 periods, ngspice on the deck that conv_fine wrote in CI) ends with vc at 25.9540 mV above vcm at xtrtol 12 and reltol 5e-4 (238 points a period), 25.9580 mV at xtrtol 7 (291) and 25.9635 mV at xtrtol 7 and reltol 1e-4 (502). The 9.5 uV between the first and the last is about 0.02 of a code at that level.
