@@ -529,7 +529,13 @@ were simulated from their extraction and the other cells from their schematics.
      - charge, extracted: -4.2, -0.07 and -0.94 aC at tt, -8.4, -0.82 and -2.83 aC at
        ss_cold, +0.30, +1.81 and -3.96 aC at ff_hot at 10 mV, 100 mV and 1.12 V, the
        check reading 49.87 to 49.98 aC; met. ``signoff run signoff/acc_cell.toml``
-       passes with charge_10mv -4.21, -8.44 and +0.30 aC.
+       passes with charge_10mv -4.21, -8.44 and +0.30 aC, and -4.20, -8.42 and +0.22 aC
+       in the CI run of b57b615. With the balanced cell the 10 mV count of conv_fine
+       at tt moved from 295.31 (the run of X1) to 295.68 (that CI run), and
+       error_10mv from +0.276 to -0.139 dB. The tolerance accounts for about 0.02 of
+       a code of that (``notes/converter-time-points.md``), so the charge removed at
+       the upper levels most likely carries the rest; the clock source, which also
+       changed between the two runs, was not isolated.
    * - F3
      - moderate
      - A slow stage replaced by one RC before an inverter moves the pulse width by
