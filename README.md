@@ -163,7 +163,9 @@ beside a read-only copy of shared/, on this machine's eight cores, took 32.7 min
 wall time and 12,782 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
 three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 107 minutes,
 within the 120 minutes CI has, but CI has not been run on a two-core machine; this stands
-in signoff/pending as ci_two_cores.
+in signoff/pending as ci_two_cores. The same command on a clean clone of 88c1e3a, which
+changes only documents and bench time-outs, gave every figure and count below again, in
+30.4 minutes of wall time and 13,140 s of user CPU time (about 110 minutes on two cores).
 
 The four configurations run side by side, and every conversion and trip search of a
 converter bench runs in its own ngspice process at once. The converter-level runs of that
