@@ -48,9 +48,21 @@ proc spicerun::points {folder name} {
     close $file
     set points 0
     foreach line [split $output \n] {
-        regexp {^\s*Accepted timepoints\s*=\s*(\d+)\s*$} $line -> points
+        if {[rusage_line $line kind number] && $kind eq "accepted"} {
+            set points $number
+        }
     }
     return $points
+}
+
+# one "Accepted timepoints = N" or "Rejected timepoints = N" line of rusage
+proc spicerun::rusage_line {line kindName numberName} {
+    upvar 1 $kindName kind $numberName number
+    if {![regexp {^\s*(Accepted|Rejected) timepoints\s*=\s*(\d+)\s*$} $line -> kind number]} {
+        return 0
+    }
+    set kind [string tolower $kind]
+    return 1
 }
 
 proc spicerun::shell_quote {text} {
@@ -68,8 +80,8 @@ proc spicerun::values {name output} {
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)} $line -> key number] && [string is double -strict $number]} {
             dict set values [string tolower $key] $number
-        } elseif {[regexp {^\s*(Accepted|Rejected) timepoints\s*=\s*(\d+)\s*$} $line -> kind number]} {
-            dict set values [string tolower $kind]_points $number
+        } elseif {[rusage_line $line kind number]} {
+            dict set values ${kind}_points $number
         }
     }
     if {[dict size $values] == 0} {

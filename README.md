@@ -127,7 +127,10 @@ mirror netlisted and drawn alike with four input units, which LVS matches and
 path_ratio_fine reads as 0.250). Both are caught.
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
-signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core:
+signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core. The
+offset figures come from the tree of this README's CI run; the leak, cmp_trip and
+transducer_dc figures come from the tree before phase_gen's present delay and the balanced
+acc_cell, and were not run again (leak simulates both changed cells):
 
 | bench | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|---|
