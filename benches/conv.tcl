@@ -25,7 +25,11 @@ proc label {vin} {
 }
 
 set period 500e-9
+# Integration settings of every run (notes/converter-time-points.md): the logic's bridges
+# force trtol to 1, so xtrtol sets it again; a 15 ns maximum step between the clock edges
 set reltol 5e-4
+set xtrtol 20
+set step 15n
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
@@ -42,9 +46,11 @@ file link -symbolic [file join $folder ctrl.vvp] $vvp
 # with vc held between pulses (run and pre low), so vf carries the parked current and the
 # loads that the latch's kickback sees in a conversion. A bare comparator chain with an
 # ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
-# One decision a try, after the operating point; the input step is bisected from +-4 mV
-# over 12 tries, to 2 uV at the input.
+# One decision a try, 20 ns after the operating point; the input step is bisected from +-1 mV
+# over 10 tries, to 2 uV at the input (the CI run of b57b615 found every one within 0.47 mV).
+# The search runs at the conversions' tolerances, so that it finds the conversions' latch.
 proc trip_deck {level mode} {
+    global xtrtol step reltol
     global env root
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     return [subst -nocommands {* comparator trip level, $mode mode, vc held at $level V
@@ -64,24 +70,25 @@ vhold hold 0 $level
 vdiff sig hold 0
 rsrc sig vin 10k
 
-vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 248n 500n)
+vclk clk 0 pulse(0 {vddl} 20n 2n 2n 248n 500n)
 vrun run 0 0
 vpre pre 0 0
 vfast fast 0 {$fast*vddl}
 xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 cload cmp 0 5f
 .ic v(xcore.vc)=$level v(xcore.q)=0 v(xcore.qb)={vdd}
+.option trtol=$xtrtol reltol=$reltol
 
 .control
 save v(cmp) v(xcore.pre_p) v(xcore.pre_n)
-let low = -4m
-let high = 4m
+let low = -1m
+let high = 1m
 let k = 0
-while k < 12
+while k < 10
   let mid = 0.5*(low + high)
   alter vdiff dc = \$&mid
-  tran 1n 0.31u 0 10n
-  meas tran decision find v(cmp) at=0.3u
+  tran 1n 0.08u 0 $step
+  meas tran decision find v(cmp) at=0.07u
   set run = \$curplot
   setplot const
   let tripped = {\$run}.decision
@@ -95,9 +102,9 @@ while k < 12
 end
 let mid = 0.5*(low + high)
 alter vdiff dc = \$&mid
-tran 1n 0.31u 0 10n
+tran 1n 0.08u 0 $step
 let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
-meas tran level find preamp_out at=0.249u
+meas tran level find preamp_out at=0.019u
 let step_mv = 1000*mid
 print step_mv
 rusage all
@@ -123,8 +130,8 @@ proc trip_levels {inputs mode} {
                 error "conv: the trip-level run $name printed no $key"
             }
         }
-        if {abs([dict get $values step_mv]) > 3.99} {
-            error "conv: the latch did not trip within 4 mV of $vin V in $name"
+        if {abs([dict get $values step_mv]) > 0.99} {
+            error "conv: the latch did not trip within 1 mV of $vin V in $name"
         }
         dict set result $vin [dict get $values level]
         incr trip_points [dict get $values accepted_points]
@@ -132,7 +139,7 @@ proc trip_levels {inputs mode} {
     return $result
 }
 
-proc deck {vin mode high reltol {xtrtol 12} {step 10n}} {
+proc deck {vin mode high reltol xtrtol step} {
     global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
@@ -239,16 +246,17 @@ proc run_name {vin mode high} {
 }
 
 proc launch {vin mode high} {
-    global folder reltol
+    global folder reltol xtrtol step
     set name [run_name $vin $mode $high]
-    spicerun::start $folder $name [deck $vin $mode $high $reltol]
+    spicerun::start $folder $name [deck $vin $mode $high $reltol $xtrtol $step]
 }
 
 proc convert {vin mode high level run} {
     global folder period reltol
     set name [run_name $vin $mode $high]
-    # A run that stops on "timestep too small" is run once more at half the tolerance, with
-    # trtol 7 and a 10 ns maximum step; any other failure, or a second one, ends the bench.
+    # A run that stops on "timestep too small" is run once more at trtol 7 with a 10 ns
+    # maximum step, the settings that ran every conversion of the former bench through;
+    # any other failure, or a second one, ends the bench.
     # The stopped run's time points are counted with the retry's.
     set stopped_points 0
     set retried 0
@@ -258,9 +266,9 @@ proc convert {vin mode high level run} {
         }
         set stopped_points [spicerun::points $folder $name]
         set retried 1
-        puts stderr "conv: $name stopped on a time step; run again at reltol [expr {$reltol / 2}] and trtol 7"
+        puts stderr "conv: $name stopped on a time step; run again at trtol 7 with a 10 ns step"
         append name _retry
-        set values [spicerun::run $folder $name [deck $vin $mode $high [expr {$reltol / 2}] 7 10n]]
+        set values [spicerun::run $folder $name [deck $vin $mode $high $reltol 7 10n]]
     }
     foreach key {t_pre t_valid code flag_over flag_under idd_avg iddl_avg d_trip d_before vc_trip vf_first
         t_end accepted_points} {
@@ -331,8 +339,8 @@ foreach high $high_times {
 puts [format "periods_total = %.1f" $periods_total]
 puts [format "points_total = %d" $points_total]
 puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
-# each trip level takes 13 tries of 0.31 us
-puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 13 * 0.31e-6 / $period}]]
+# each trip level takes 11 runs of 0.08 us
+puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 11 * 0.08e-6 / $period}]]
 puts [format "trip_points = %d" $trip_points]
 
 proc field {high vin key} {

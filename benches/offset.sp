@@ -26,9 +26,11 @@ xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 * the bias and the transducer settling through the first window (3.0 mV of shift at ss_cold).
 .ic v(xcore.vc)=0.53
 
-* decay steps of a few uV are measured; reltol 1e-4 reads within 20 uV of 1e-5 here, and
-* trtol 12 within 6 uV of the default 7 at a sixth fewer time points
-.option reltol=1e-4 trtol=12
+* Decay steps of a few uV are measured. Trapezoidal integration at reltol 1e-4 and trtol 12
+* reads the nominal figure at ff_hot within 8 uV of reltol 2e-5 (gear read 34 uV high), at a
+* quarter fewer time points than gear; trtol 20 stopped on a time step at tt
+* (notes/offset-bench-windows.md).
+.option reltol=1e-4 trtol=12 method=trap
 
 .control
 save v(xcore.vf) v(vcm) v(cmp)

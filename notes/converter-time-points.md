@@ -71,6 +71,37 @@ At xtrtol 12 with a 20 ns step the 100 mV conversion at tt (demo) stopped exactl
 | 15, 10 ns | 217.4 | none |
 | 12, 10 ns | 237.1 | none |
 
-The converter runs use xtrtol 12 with a 10 ns maximum step, the setting with the most room from the stops seen, and a stopped run is retried at trtol 7 and half the reltol. Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's. The budget of 200 points a period at tt is not met.
+The converter runs then used xtrtol 12 with a 10 ns maximum step, the setting with the most room from the stops seen, with a stopped run retried at trtol 7 and half the reltol. CI read 237.7 points a period at tt and 1,189,988 points in all, against 200 and 900,000.
+
+## Why a stop is final
+
+The kit's PSP transistors are compiled models loaded through OSDI. ngspice's OSDI load (src/osdi/osdiload.c, read in a recent copy of ngspice's source, not in ngspice 45's own) evaluates every device at the previous Newton iterate, CKTrhsOld, in every mode; ngspice's own devices start a new time point from values predicted from their stored states. After a Newton failure ngspice cuts the step by eight and tries again from the failed iterate, so every shorter step starts where the failed one diverged, down to the minimum step. A bench can therefore not recover from a single Newton failure; it can only keep steps that cross a switching edge short, and rerun a stopped conversion.
+
+## xtrtol 20 with a 15 ns step
+
+Hand runs of the first 60 us (120 periods) of the 100 mV fine conversion at tt, on the deck that conv_fine wrote in the CI run of b57b615, with vc at 60 us against a reference at trapezoidal integration, trtol 7 and reltol 1e-4:
+
+| method, xtrtol, maximum step (reltol 5e-4) | points a period | vc - vcm at 60 us (mV) | against the reference |
+|---|---|---|---|
+| reference: trap, 7, 10 ns, reltol 1e-4 | 364.5 | 176.4098 | |
+| gear, 12, 10 ns (former setting) | 237.1 | 176.3742 | -36 uV |
+| gear, 15, 15 ns | 203.5 | 176.3796 | -30 uV |
+| gear, 20, 15 ns | 180.6 | 176.3179 | -92 uV |
+| gear, 15, 20 ns | stopped at 47.50 us, on a clk edge | | |
+| trap, 7, 10 ns | 206.2 | 176.3690 | -41 uV |
+| trap, 12, 10 ns | stopped at 26.01 us | | |
+| trap, 12, 20 ns | 133.9 | 176.2595 | -150 uV |
+
+92 uV at 176 mV is 0.05% of the level, about 0.03 of a code. A 20 ns step stops on a clk edge with either method, as before. Trapezoidal integration costs the fewest points, but its runs stopped most often: of the whole conversions tried with it, the 10 mV fine and fast conversions at tt stopped 0.145 us after the start from uic (trtol 12, 20 ns), and the 10 mV fine conversion at ff_hot 5.25 us in (trtol 10, 15 ns).
+
+Whole 10 mV fine conversions at ff_hot, unrounded count with CI's trip level: reference 175.062 (code 176), gear 12/10 ns 175.063 (176), gear 15/15 ns 175.085 (176, 206 points a period), trap 7/10 ns 175.05 (175: the latch tripped 126 uV of preamp output from the trip level, within the bench's allowance of 200 uV). With trap, trtol 12 and a 20 ns step the 10 mV fine conversion at ss_cold kept its code, 472, at 134 points a period, but the one at ff_hot read code 175.
+
+The converter runs now use gear, xtrtol 20 and a 15 ns maximum step. conv_fine at tt (`signoff sim signoff/julmon.toml conv_fine --corner tt`) read 181.6 points a period, against 237.7, and the same rows to the figure's last digit but one: error_10mv -0.1389 dB, step_fine 0.13864 dB, tconv_fine 148.5 us; the 10 mV count is 295.61 against 295.68. A stopped run is retried at trtol 7 with a 10 ns step and the same reltol, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period.
+
+## Trip searches
+
+A trip search was 13 runs from the operating point, each 0.31 us long with the clk edge at 0.25 us, at the header's reltol of 1e-4: about 3,070 points a search, 67,442 in CI. The edge now comes 20 ns after the operating point, the runs take the conversions' tolerances, and the bisection starts from +-1 mV (every search of that CI found the trip within 0.47 mV, from -0.466 to +0.222 mV) over 10 tries, still to 2 uV: about 1,070 points at tt. The level that a search finds is the preamp output before the edge at the bisected input, a DC value; at tt it moved from -0.1725 to -0.0875 mV for the 10 mV level, as the bisection ended 6 uV lower at the input, which moves the unrounded count by 0.04.
+
+Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's.
 
 The tolerance moves little. The first 120 us of the 10 mV fine conversion at tt (240 periods, ngspice on the deck that conv_fine wrote in CI) ends with vc at 25.9540 mV above vcm at xtrtol 12 and reltol 5e-4 (238 points a period), 25.9580 mV at xtrtol 7 (291) and 25.9635 mV at xtrtol 7 and reltol 1e-4 (502). The 9.5 uV between the first and the last is about 0.02 of a code at that level.

@@ -27,3 +27,22 @@ Over the 30 fixed-seed samples at tt the deck with three settling pulses read a 
 A trip search run during the decay, with the input stepped from vf 300 ns after each edge, read a trip 0.54 mV away from the held search at tt: vf dips after each pulse while the follower takes back the transducer's current, and recovers by about 0.6 mV before the next decision in the 30 mV window. The preamp's 66 ns output pole then needs most of the half period to follow. The trip search therefore stays in a phase of its own with vc held.
 
 The deck at reltol 5e-4 (trtol 12) costs about 6,000 points a sample instead of 9,750, but its nominal figure reads 0.084, 0.049 and 0.338 mV at tt, ss_cold and ff_hot against 0.098, 0.063 and 0.279 mV at 1e-4, the trip search alone moving by 16 uV at tt (`signoff sim signoff/julmon.toml offset --corner CORNER --samples 0` on a copy of the deck). That is more than the budget of systematic offset can spare, so the bench keeps reltol 1e-4.
+
+## Trapezoidal integration
+
+The deck now integrates with the trapezoidal rule (method=trap) at reltol 1e-4 and trtol 12. Hand runs of the deck that CI wrote (b57b615), nominal with the extracted core at ff_hot, and sample 1 at tt:
+
+| settings | ff_hot nominal vos_mv | shift, trip (mV) | points | tt sample 1 vos_mv | points |
+|---|---|---|---|---|---|
+| gear, reltol 1e-4, trtol 12 (former) | 0.2793 | | | 2.1326 | 10,568 |
+| gear, reltol 2e-5, trtol 7 | 0.2452 | 0.2022, -0.0430 | 20,041 | | |
+| trap, reltol 2e-5, trtol 7 | 0.2444 | 0.2015, -0.0430 | 14,889 | | |
+| trap, reltol 1e-4, trtol 12 (in use) | 0.2370 | 0.1941, -0.0430 | 7,467 | 2.1313 | 7,690 |
+| trap, reltol 1e-4, trtol 20 | 0.2361 | | 6,342 | 2.1238 | 6,481 |
+| trap, reltol 2e-4, trtol 12 | stopped at 9.50 us | | | | |
+| trap, reltol 5e-4, trtol 12 | 0.4518 | 0.3307, -0.1211 | 4,120 | | |
+| gear, reltol 5e-4, trtol 12 | | | | 2.1195 (stopped at 13.00 us) | 6,103 |
+
+The two runs at reltol 2e-5 agree within 1 uV, and the trapezoidal rule at 1e-4 lies 8 uV below them where gear at 1e-4 lay 34 uV above. At trtol 20 the nominal run at tt stopped on a time step 8.50 us in, at the first decision, so the deck keeps trtol 12. An ngspice `option` command between `stop` and `resume` left the time points of the decisions unchanged, so the trip search cannot take a looser tolerance than the windows in the same run.
+
+Nominal figures of the deck in use: 0.1007 mV at tt (hand run, as above), 0.0363 mV at ss_cold (`signoff sim signoff/julmon.toml offset --corner ss_cold --samples 0`) and 0.2370 mV at ff_hot (hand run); a run costs 26.2 periods and about 7,700 points.
