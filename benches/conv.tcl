@@ -25,11 +25,22 @@ proc label {vin} {
 }
 
 set period 500e-9
-# Integration settings of every run (notes/converter-time-points.md): the logic's bridges
-# force trtol to 1, so xtrtol sets it again; a 15 ns maximum step between the clock edges
+# Integration settings of the conversions (notes/converter-time-points.md). The logic's
+# bridges force trtol to 1, so xtrtol sets it again. xtrtol 20 with a 15 ns maximum step ran
+# every conversion at tt and ff_hot in a CI run, at about 182 points a period, but stopped
+# four of six at ss_cold on a time step, so the slow corners keep xtrtol 12 and a 10 ns step.
+if {![info exists env(SIGNOFF_CORNER)]} {
+    puts stderr "conv: SIGNOFF_CORNER is not set; run the bench through signoff"
+    exit 1
+}
 set reltol 5e-4
-set xtrtol 20
-set step 15n
+if {[string match ss* $env(SIGNOFF_CORNER)]} {
+    set xtrtol 12
+    set max_step 10n
+} else {
+    set xtrtol 20
+    set max_step 15n
+}
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
@@ -48,9 +59,9 @@ file link -symbolic [file join $folder ctrl.vvp] $vvp
 # ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
 # One decision a try, 20 ns after the operating point; the input step is bisected from +-1 mV
 # over 10 tries, to 2 uV at the input (the CI run of b57b615 found every one within 0.47 mV).
-# The search runs at the conversions' tolerances, so that it finds the conversions' latch.
-proc trip_deck {level mode} {
-    global xtrtol step reltol
+# The search runs at the conversions' reltol with trtol 7 and a 10 ns step; at trtol 20 one
+# stopped on a time step at ff_hot.
+proc trip_deck {level mode reltol} {
     global env root
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     return [subst -nocommands {* comparator trip level, $mode mode, vc held at $level V
@@ -77,7 +88,7 @@ vfast fast 0 {$fast*vddl}
 xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 cload cmp 0 5f
 .ic v(xcore.vc)=$level v(xcore.q)=0 v(xcore.qb)={vdd}
-.option trtol=$xtrtol reltol=$reltol
+.option trtol=7 reltol=$reltol
 
 .control
 save v(cmp) v(xcore.pre_p) v(xcore.pre_n)
@@ -87,7 +98,7 @@ let k = 0
 while k < 10
   let mid = 0.5*(low + high)
   alter vdiff dc = \$&mid
-  tran 1n 0.08u 0 $step
+  tran 1n 0.08u 0 10n
   meas tran decision find v(cmp) at=0.07u
   set run = \$curplot
   setplot const
@@ -102,7 +113,7 @@ while k < 10
 end
 let mid = 0.5*(low + high)
 alter vdiff dc = \$&mid
-tran 1n 0.08u 0 $step
+tran 1n 0.08u 0 10n
 let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
 meas tran level find preamp_out at=0.019u
 let step_mv = 1000*mid
@@ -113,18 +124,29 @@ rusage all
 }]
 }
 
-# every trip level runs at once, each in its own ngspice process
+# Every trip level runs at once, each in its own ngspice process. A search that stops on a
+# time step is run once more at reltol 1e-4, the setting of the former searches, which never
+# stopped; its points count with the stopped run's.
 proc trip_levels {inputs mode} {
-    global folder period trip_points
+    global folder period trip_points trip_searches reltol
     set runs [dict create]
     foreach vin $inputs {
         set name [format "trip_%s_%s" $mode [label $vin]]
-        dict set runs $vin [list $name [spicerun::start $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]]
+        dict set runs $vin [list $name [spicerun::start $folder $name [trip_deck [expr {0.5 + $vin}] $mode $reltol]]]
     }
     set result [dict create]
     foreach vin $inputs {
         lassign [dict get $runs $vin] name run
-        set values [spicerun::finish $run]
+        if {[catch {spicerun::finish $run} values]} {
+            if {![string match "*Timestep too small*" $values]} {
+                error $values
+            }
+            incr trip_points [spicerun::points $folder $name]
+            incr trip_searches
+            puts stderr "conv: $name stopped on a time step; run again at reltol 1e-4"
+            append name _retry
+            set values [spicerun::run $folder $name [trip_deck [expr {0.5 + $vin}] $mode 1e-4]]
+        }
         foreach key {level step_mv accepted_points} {
             if {![dict exists $values $key]} {
                 error "conv: the trip-level run $name printed no $key"
@@ -135,11 +157,12 @@ proc trip_levels {inputs mode} {
         }
         dict set result $vin [dict get $values level]
         incr trip_points [dict get $values accepted_points]
+        incr trip_searches
     }
     return $result
 }
 
-proc deck {vin mode high reltol xtrtol step} {
+proc deck {vin mode high reltol xtrtol max_step} {
     global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
@@ -204,7 +227,7 @@ aslow [d_valid] [valid_late] late
 save v(vddl) v(pre) v(valid) v(valid_late) v(over) v(under) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)
 stop when v(valid_late) > 0.5
-tran 10n $stop 0 $step uic
+tran 10n $stop 0 $max_step uic
 let half = v(vddl)[0]/2
 meas tran t_pre when v(pre)=$&half rise=1
 meas tran t_valid when v(valid)=0.5 rise=1
@@ -246,9 +269,9 @@ proc run_name {vin mode high} {
 }
 
 proc launch {vin mode high} {
-    global folder reltol xtrtol step
+    global folder reltol xtrtol max_step
     set name [run_name $vin $mode $high]
-    spicerun::start $folder $name [deck $vin $mode $high $reltol $xtrtol $step]
+    spicerun::start $folder $name [deck $vin $mode $high $reltol $xtrtol $max_step]
 }
 
 proc convert {vin mode high level run} {
@@ -301,6 +324,7 @@ proc convert {vin mode high level run} {
 }
 
 set trip_points 0
+set trip_searches 0
 set levels [trip_levels $inputs $mode]
 foreach vin $inputs {
     puts [format "trip_level_%s_mv = %.4f" [label $vin] [expr {[dict get $levels $vin] * 1000}]]
@@ -339,8 +363,8 @@ foreach high $high_times {
 puts [format "periods_total = %.1f" $periods_total]
 puts [format "points_total = %d" $points_total]
 puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
-# each trip level takes 11 runs of 0.08 us
-puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 11 * 0.08e-6 / $period}]]
+# each trip search takes 11 runs of 0.08 us, and a stopped one counts as whole
+puts [format "trip_periods = %.1f" [expr {$trip_searches * 11 * 0.08e-6 / $period}]]
 puts [format "trip_points = %d" $trip_points]
 
 proc field {high vin key} {

@@ -96,11 +96,13 @@ Hand runs of the first 60 us (120 periods) of the 100 mV fine conversion at tt, 
 
 Whole 10 mV fine conversions at ff_hot, unrounded count with CI's trip level: reference 175.062 (code 176), gear 12/10 ns 175.063 (176), gear 15/15 ns 175.085 (176, 206 points a period), trap 7/10 ns 175.05 (175: the latch tripped 126 uV of preamp output from the trip level, within the bench's allowance of 200 uV). With trap, trtol 12 and a 20 ns step the 10 mV fine conversion at ss_cold kept its code, 472, at 134 points a period, but the one at ff_hot read code 175.
 
-The converter runs now use gear, xtrtol 20 and a 15 ns maximum step. conv_fine at tt (`signoff sim signoff/julmon.toml conv_fine --corner tt`) read 181.6 points a period, against 237.7, and the same rows to the figure's last digit but one: error_10mv -0.1389 dB, step_fine 0.13864 dB, tconv_fine 148.5 us; the 10 mV count is 295.61 against 295.68. A stopped run is retried at trtol 7 with a 10 ns step and the same reltol, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period.
+At xtrtol 20 with a 15 ns maximum step (gear), conv_fine at tt (`signoff sim signoff/julmon.toml conv_fine --corner tt`) read 181.6 points a period, against 237.7, and the same rows to the figure's last digit but one: error_10mv -0.1389 dB, step_fine 0.13864 dB, tconv_fine 148.5 us; the 10 mV count is 295.61 against 295.68. conv_fast at tt read 181.2 with counts within 0.014 of CI's.
+
+A CI run of d2b1594 with that setting everywhere was stopped by hand once its failure was certain. Every conversion at tt (fourteen) and ff_hot (three of conv_fine) ran through at 181.2 to 181.6 points a period, but at ss_cold all three of conv_fine's conversions stopped on a time step (3.26, 33.8 and 94.8 us in) and one of conv_fast's four (24.3 us), and a trip search of conv_fast at ff_hot stopped 4.3 ns after its clk edge at trtol 20, which ended the bench. The ss corners therefore keep xtrtol 12 with a 10 ns step, which stopped one conversion of seven at ss_cold in the CI run of b57b615, and the others use xtrtol 20 with a 15 ns step. A stopped run is retried at trtol 7 with a 10 ns step and the same reltol, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period.
 
 ## Trip searches
 
-A trip search was 13 runs from the operating point, each 0.31 us long with the clk edge at 0.25 us, at the header's reltol of 1e-4: about 3,070 points a search, 67,442 in CI. The edge now comes 20 ns after the operating point, the runs take the conversions' tolerances, and the bisection starts from +-1 mV (every search of that CI found the trip within 0.47 mV, from -0.466 to +0.222 mV) over 10 tries, still to 2 uV: about 1,070 points at tt. The level that a search finds is the preamp output before the edge at the bisected input, a DC value; at tt it moved from -0.1725 to -0.0875 mV for the 10 mV level, as the bisection ended 6 uV lower at the input, which moves the unrounded count by 0.04.
+A trip search was 13 runs from the operating point, each 0.31 us long with the clk edge at 0.25 us, at the header's reltol of 1e-4: about 3,070 points a search, 67,442 in CI. The edge now comes 20 ns after the operating point, the runs take the conversions' reltol of 5e-4 with trtol 7 and a 10 ns step (at trtol 20 one stopped, as above; a stopped search is run again at reltol 1e-4), and the bisection starts from +-1 mV (every search of that CI found the trip within 0.47 mV, from -0.466 to +0.222 mV) over 10 tries, still to 2 uV: about 1,400 points a search (conv_fast at ff_hot; 1,070 at tt with trtol 20). The level that a search finds is the preamp output before the edge at the bisected input, a DC value; at tt it moved from -0.1725 to -0.0875 mV for the 10 mV level, as the bisection ended 6 uV lower at the input, which moves the unrounded count by 0.04.
 
 Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's.
 
