@@ -25,22 +25,7 @@ proc label {vin} {
 }
 
 set period 500e-9
-# Integration settings of the conversions (notes/converter-time-points.md). The logic's
-# bridges force trtol to 1, so xtrtol sets it again. xtrtol 20 with a 15 ns maximum step ran
-# every conversion at tt and ff_hot in a CI run, at about 182 points a period, but stopped
-# four of six at ss_cold on a time step, so the slow corners keep xtrtol 12 and a 10 ns step.
-if {![info exists env(SIGNOFF_CORNER)]} {
-    puts stderr "conv: SIGNOFF_CORNER is not set; run the bench through signoff"
-    exit 1
-}
 set reltol 5e-4
-if {[string match ss* $env(SIGNOFF_CORNER)]} {
-    set xtrtol 12
-    set max_step 10n
-} else {
-    set xtrtol 20
-    set max_step 15n
-}
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
@@ -57,11 +42,9 @@ file link -symbolic [file join $folder ctrl.vvp] $vvp
 # with vc held between pulses (run and pre low), so vf carries the parked current and the
 # loads that the latch's kickback sees in a conversion. A bare comparator chain with an
 # ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
-# One decision a try, 20 ns after the operating point; the input step is bisected from +-1 mV
-# over 10 tries, to 2 uV at the input (the CI run of b57b615 found every one within 0.47 mV).
-# The search runs at the conversions' reltol with trtol 7 and a 10 ns step; at trtol 20 one
-# stopped on a time step at ff_hot.
-proc trip_deck {level mode reltol} {
+# One decision a try, after the operating point; the input step is bisected from +-4 mV
+# over 12 tries, to 2 uV at the input.
+proc trip_deck {level mode} {
     global env root
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     return [subst -nocommands {* comparator trip level, $mode mode, vc held at $level V
@@ -81,25 +64,24 @@ vhold hold 0 $level
 vdiff sig hold 0
 rsrc sig vin 10k
 
-vclk clk 0 pulse(0 {vddl} 20n 2n 2n 248n 500n)
+vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 248n 500n)
 vrun run 0 0
 vpre pre 0 0
 vfast fast 0 {$fast*vddl}
 xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 cload cmp 0 5f
 .ic v(xcore.vc)=$level v(xcore.q)=0 v(xcore.qb)={vdd}
-.option trtol=7 reltol=$reltol
 
 .control
 save v(cmp) v(xcore.pre_p) v(xcore.pre_n)
-let low = -1m
-let high = 1m
+let low = -4m
+let high = 4m
 let k = 0
-while k < 10
+while k < 12
   let mid = 0.5*(low + high)
   alter vdiff dc = \$&mid
-  tran 1n 0.08u 0 10n
-  meas tran decision find v(cmp) at=0.07u
+  tran 1n 0.31u 0 10n
+  meas tran decision find v(cmp) at=0.3u
   set run = \$curplot
   setplot const
   let tripped = {\$run}.decision
@@ -113,9 +95,9 @@ while k < 10
 end
 let mid = 0.5*(low + high)
 alter vdiff dc = \$&mid
-tran 1n 0.08u 0 10n
+tran 1n 0.31u 0 10n
 let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
-meas tran level find preamp_out at=0.019u
+meas tran level find preamp_out at=0.249u
 let step_mv = 1000*mid
 print step_mv
 rusage all
@@ -124,45 +106,33 @@ rusage all
 }]
 }
 
-# Every trip level runs at once, each in its own ngspice process. A search that stops on a
-# time step is run once more at reltol 1e-4, the setting of the former searches, which never
-# stopped; its points count with the stopped run's.
+# every trip level runs at once, each in its own ngspice process
 proc trip_levels {inputs mode} {
-    global folder period trip_points trip_searches reltol
+    global folder period trip_points
     set runs [dict create]
     foreach vin $inputs {
         set name [format "trip_%s_%s" $mode [label $vin]]
-        dict set runs $vin [list $name [spicerun::start $folder $name [trip_deck [expr {0.5 + $vin}] $mode $reltol]]]
+        dict set runs $vin [list $name [spicerun::start $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]]
     }
     set result [dict create]
     foreach vin $inputs {
         lassign [dict get $runs $vin] name run
-        if {[catch {spicerun::finish $run} values]} {
-            if {![string match "*Timestep too small*" $values]} {
-                error $values
-            }
-            incr trip_points [spicerun::points $folder $name]
-            incr trip_searches
-            puts stderr "conv: $name stopped on a time step; run again at reltol 1e-4"
-            append name _retry
-            set values [spicerun::run $folder $name [trip_deck [expr {0.5 + $vin}] $mode 1e-4]]
-        }
+        set values [spicerun::finish $run]
         foreach key {level step_mv accepted_points} {
             if {![dict exists $values $key]} {
                 error "conv: the trip-level run $name printed no $key"
             }
         }
-        if {abs([dict get $values step_mv]) > 0.99} {
-            error "conv: the latch did not trip within 1 mV of $vin V in $name"
+        if {abs([dict get $values step_mv]) > 3.99} {
+            error "conv: the latch did not trip within 4 mV of $vin V in $name"
         }
         dict set result $vin [dict get $values level]
         incr trip_points [dict get $values accepted_points]
-        incr trip_searches
     }
     return $result
 }
 
-proc deck {vin mode high reltol xtrtol max_step} {
+proc deck {vin mode high reltol {xtrtol 12} {step 10n}} {
     global env root limit period
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
@@ -227,7 +197,7 @@ aslow [d_valid] [valid_late] late
 save v(vddl) v(pre) v(valid) v(valid_late) v(over) v(under) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)
 stop when v(valid_late) > 0.5
-tran 10n $stop 0 $max_step uic
+tran 10n $stop 0 $step uic
 let half = v(vddl)[0]/2
 meas tran t_pre when v(pre)=$&half rise=1
 meas tran t_valid when v(valid)=0.5 rise=1
@@ -269,9 +239,9 @@ proc run_name {vin mode high} {
 }
 
 proc launch {vin mode high} {
-    global folder reltol xtrtol max_step
+    global folder reltol
     set name [run_name $vin $mode $high]
-    spicerun::start $folder $name [deck $vin $mode $high $reltol $xtrtol $max_step]
+    spicerun::start $folder $name [deck $vin $mode $high $reltol]
 }
 
 proc convert {vin mode high level run} {
@@ -289,7 +259,7 @@ proc convert {vin mode high level run} {
         }
         set stopped_points [spicerun::points $folder $name]
         set retried 1
-        puts stderr "conv: $name stopped on a time step; run again at trtol 7 with a 10 ns step"
+        puts stderr "conv: $name stopped on a time step; run again at trtol 7"
         append name _retry
         set values [spicerun::run $folder $name [deck $vin $mode $high $reltol 7 10n]]
     }
@@ -324,7 +294,6 @@ proc convert {vin mode high level run} {
 }
 
 set trip_points 0
-set trip_searches 0
 set levels [trip_levels $inputs $mode]
 foreach vin $inputs {
     puts [format "trip_level_%s_mv = %.4f" [label $vin] [expr {[dict get $levels $vin] * 1000}]]
@@ -363,8 +332,8 @@ foreach high $high_times {
 puts [format "periods_total = %.1f" $periods_total]
 puts [format "points_total = %d" $points_total]
 puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
-# each trip search takes 11 runs of 0.08 us, and a stopped one counts as whole
-puts [format "trip_periods = %.1f" [expr {$trip_searches * 11 * 0.08e-6 / $period}]]
+# each trip level takes 13 tries of 0.31 us
+puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 13 * 0.31e-6 / $period}]]
 puts [format "trip_points = %d" $trip_points]
 
 proc field {high vin key} {

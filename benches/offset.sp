@@ -26,11 +26,11 @@ xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
 * the bias and the transducer settling through the first window (3.0 mV of shift at ss_cold).
 .ic v(xcore.vc)=0.53
 
-* Decay steps of a few uV are measured. Trapezoidal integration at reltol 1e-4 and trtol 12
-* reads the nominal figure at ff_hot within 8 uV of reltol 2e-5 (gear read 34 uV high), at a
-* quarter fewer time points than gear; trtol 20 stopped on a time step at tt
-* (notes/offset-bench-windows.md).
-.option reltol=1e-4 trtol=12 method=trap
+* Decay steps of a few uV are measured. The trapezoidal rule at reltol 1e-4 reads the nominal
+* figure at ff_hot within 8 uV of reltol 2e-5 (gear read 34 uV high) at fewer time points than
+* gear; at trtol 12 it stopped one of 30 samples on a time step at its last decision, so it
+* keeps the default trtol of 7 (notes/offset-bench-windows.md).
+.option reltol=1e-4 method=trap
 
 .control
 save v(xcore.vf) v(vcm) v(cmp)

@@ -24,7 +24,7 @@ Each stop follows a Newton failure on a long step across a switching edge, after
 
 A larger maximum step (25 or 50 ns) with xtrtol 7 stopped every run on a time step at a clock edge within 10 us, with the former d_osc clock. A larger chgtol (1e-13) stopped at the first pulse; abstol 1e-10, maxord 3 and a delay on the digital clock changed nothing. A 1 ns clk ramp saved 2 points and moved vc by 54 uV after 19 pulses.
 
-## Settings in use
+## Pulse clock, first round
 
 These trials ran with phase_gen's former slow stage. clk comes from a pulse source with 2 ns edges, whose width is the clk high time less one edge, so the pulse is as wide as the clk high time between the half-supply points, and the logic takes its clock from the clk node through an adc_bridge at half supply.
 
@@ -77,7 +77,7 @@ The converter runs then used xtrtol 12 with a 10 ns maximum step, the setting wi
 
 The kit's PSP transistors are compiled models loaded through OSDI. ngspice's OSDI load (src/osdi/osdiload.c, read in a recent copy of ngspice's source, not in ngspice 45's own) evaluates every device at the previous Newton iterate, CKTrhsOld, in every mode; ngspice's own devices start a new time point from values predicted from their stored states. After a Newton failure ngspice cuts the step by eight and tries again from the failed iterate, so every shorter step starts where the failed one diverged, down to the minimum step. A bench can therefore not recover from a single Newton failure; it can only keep steps that cross a switching edge short, and rerun a stopped conversion.
 
-## xtrtol 20 with a 15 ns step
+## Attempts at a larger step and trtol (second round)
 
 Hand runs of the first 60 us (120 periods) of the 100 mV fine conversion at tt, on the deck that conv_fine wrote in the CI run of b57b615, with vc at 60 us against a reference at trapezoidal integration, trtol 7 and reltol 1e-4:
 
@@ -92,17 +92,30 @@ Hand runs of the first 60 us (120 periods) of the 100 mV fine conversion at tt, 
 | trap, 12, 10 ns | stopped at 26.01 us | | |
 | trap, 12, 20 ns | 133.9 | 176.2595 | -150 uV |
 
-92 uV at 176 mV is 0.05% of the level, about 0.03 of a code. A 20 ns step stops on a clk edge with either method, as before. Trapezoidal integration costs the fewest points, but its runs stopped most often: of the whole conversions tried with it, the 10 mV fine and fast conversions at tt stopped 0.145 us after the start from uic (trtol 12, 20 ns), and the 10 mV fine conversion at ff_hot 5.25 us in (trtol 10, 15 ns).
+92 uV at 176 mV is 0.05% of the level, about 0.03 of a code. With gear a 20 ns step stops on a clk edge, as before. Trapezoidal integration costs the fewest points, but its runs stopped most often: of the whole conversions tried with it, the 10 mV fine and fast conversions at tt stopped 0.145 us after the start from uic (trtol 12, 20 ns), and the 10 mV fine conversion at ff_hot 5.25 us in (trtol 10, 15 ns).
 
 Whole 10 mV fine conversions at ff_hot, unrounded count with CI's trip level: reference 175.062 (code 176), gear 12/10 ns 175.063 (176), gear 15/15 ns 175.085 (176, 206 points a period), trap 7/10 ns 175.05 (175: the latch tripped 126 uV of preamp output from the trip level, within the bench's allowance of 200 uV). With trap, trtol 12 and a 20 ns step the 10 mV fine conversion at ss_cold kept its code, 472, at 134 points a period, but the one at ff_hot read code 175.
 
-At xtrtol 20 with a 15 ns maximum step (gear), conv_fine at tt (`signoff sim signoff/julmon.toml conv_fine --corner tt`) read 181.6 points a period, against 237.7, and the same rows to the figure's last digit but one: error_10mv -0.1389 dB, step_fine 0.13864 dB, tconv_fine 148.5 us; the 10 mV count is 295.61 against 295.68. conv_fast at tt read 181.2 with counts within 0.014 of CI's.
+### Attempt: xtrtol 20 with a 15 ns step
 
-A CI run of d2b1594 with that setting everywhere was stopped by hand once its failure was certain. Every conversion at tt (fourteen) and ff_hot (three of conv_fine) ran through at 181.2 to 181.6 points a period, but at ss_cold all three of conv_fine's conversions stopped on a time step (3.26, 33.8 and 94.8 us in) and one of conv_fast's four (24.3 us), and a trip search of conv_fast at ff_hot stopped 4.3 ns after its clk edge at trtol 20, which ended the bench. The ss corners therefore keep xtrtol 12 with a 10 ns step, which stopped one conversion of seven at ss_cold in the CI run of b57b615, and the others use xtrtol 20 with a 15 ns step. A stopped run is retried at trtol 7 with a 10 ns step and the same reltol, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period.
+At xtrtol 20 with a 15 ns maximum step (gear), conv_fine at tt (`signoff sim signoff/julmon.toml conv_fine --corner tt`) read 181.6 points a period, against 237.7, and the same rows to the figure's last digit but one: error_10mv -0.1389 dB, step_fine 0.13864 dB, tconv_fine 148.5 us; the 10 mV count is 295.61 against 295.68. conv_fast at tt read 181.2, with counts within 0.014 of CI's. The trip searches took the same settings, with the clk edge 20 ns after the operating point in place of 0.25 us and a bisection from +-1 mV over 10 tries in place of +-4 mV over 12 (still to 2 uV; the CI run of b57b615 found every trip within 0.47 mV): about 1,070 points a search at tt, against 3,070.
 
-## Trip searches
+A CI run of d2b1594 with that setting everywhere was stopped by hand once its failure was certain. Every conversion at tt (fourteen) and ff_hot (three of conv_fine) ran through at 181.2 to 181.6 points a period, but at ss_cold all three of conv_fine's conversions stopped on a time step (3.26, 33.8 and 94.8 us in) and one of conv_fast's four (24.3 us), and a trip search of conv_fast at ff_hot stopped 4.3 ns after its clk edge, which ended the bench.
 
-A trip search was 13 runs from the operating point, each 0.31 us long with the clk edge at 0.25 us, at the header's reltol of 1e-4: about 3,070 points a search, 67,442 in CI. The edge now comes 20 ns after the operating point, the runs take the conversions' reltol of 5e-4 with trtol 7 and a 10 ns step (at trtol 20 one stopped, as above; a stopped search is run again at reltol 1e-4), and the bisection starts from +-1 mV (every search of that CI found the trip within 0.47 mV, from -0.466 to +0.222 mV) over 10 tries, still to 2 uV: about 1,400 points a search (conv_fast at ff_hot; 1,070 at tt with trtol 20). The level that a search finds is the preamp output before the edge at the bisected input, a DC value; at tt it moved from -0.1725 to -0.0875 mV for the 10 mV level, as the bisection ended 6 uV lower at the input, which moves the unrounded count by 0.04.
+### Attempt: xtrtol 20 at tt and ff_hot, 12 at ss_cold
+
+A CI run of 96e72ae kept xtrtol 12 with a 10 ns step at ss_cold, and ran the trip searches at reltol 5e-4 with trtol 7, rerunning a stopped one at reltol 1e-4. It failed (exit 2, 35.5 minutes of wall time, 13,820 s of user CPU time):
+
+- conv_fine at ff_hot: the 10 mV conversion at xtrtol 20 tripped with the preamp output at +0.063 mV, 0.216 mV from the trip level that the search found at trtol 7 (-0.153 mV), beyond the bench's allowance of 0.2 mV, so the bench stopped on its own check. At xtrtol 20 the latch of a conversion is no longer the latch of the search.
+- Two trip searches at tt stopped on a time step about 4 ns after the clk edge (conv_fast's 10 mV and transfer's 464 mV) and ran through again at reltol 1e-4.
+- conv_fast's 10 mV conversion at ss_cold with 251 ns stopped at 44.2563 us, where it stopped in the CI run of b57b615, and its retry at trtol 7 with a 10 ns step and the same reltol ran through.
+- One of the offset bench's 30 samples stopped (notes/offset-bench-windows.md).
+
+tt, ff_hot and conv_fast at ss_cold read 180.5 to 181.6 points a period where nothing stopped.
+
+## Settings in use
+
+A larger trtol leaves the latch's decision less accurate before it stops runs: at xtrtol 20 the conversions at ff_hot trip outside the allowance, and a setting chosen corner by corner would put a different numerical error into each corner's figures. The conversions therefore keep xtrtol 12 with a 10 ns step at every corner, and the trip searches keep the former deck (13 runs of 0.31 us at reltol 1e-4, which has never stopped). What changed is the retry of a stopped conversion: trtol 7 with a 10 ns step at the same reltol of 5e-4, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period. The offset bench moved to the trapezoidal rule (notes/offset-bench-windows.md). The budget of 200 points a period at tt and 900,000 points in all is not met, and stands in signoff/pending with the best figures; no robust setting found here meets it, and a bench that cannot recover from a Newton failure (above) leaves only shorter steps.
 
 Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's.
 
