@@ -559,10 +559,17 @@ were simulated from their extraction and the other cells from their schematics.
        alone and no XSPICE device, trtol 15 still stopped about 1.1 ns after an edge.
        Each stop is a Newton failure on a long step across a switching edge from which
        every shorter retry fails. With the RC delay a 20 ns step stops exactly at an
-       edge's breakpoint. The runs keep xtrtol 12 with a 10 ns step and retry a stop at
-       trtol 7; the budget is not met and stands in ``signoff/pending``.
+       edge's breakpoint. ngspice's OSDI load evaluates the kit's PSP devices at the
+       failed iterate, so a bench cannot recover from one Newton failure. A second
+       round tried xtrtol 20 with a 15 ns step (181.6 points a period at tt): it
+       stopped four of six conversions at ss_cold, and at ff_hot a conversion's latch
+       tripped 0.216 mV of preamp output from its trip level, beyond the bench's
+       allowance. The runs keep xtrtol 12 with a 10 ns step and retry a stop at trtol 7
+       and the same reltol; the budget is not met and stands in ``signoff/pending``.
      - hand runs of the 100 mV conversion at tt, first 120 periods: 237.1 points a
        period at xtrtol 12 and 10 ns, 217.4 at 15 and 10 ns, 222.7 at 12 and 15 ns, a
        stop at 12 and 20 ns;
        in the CI run of b57b615 two of twelve conv_fast conversions stopped
-       and were run again (406.8 points a period at tt); unmet.
+       and were run again (406.8 points a period at tt); CI runs of d2b1594 and
+       96e72ae with xtrtol 20 failed as above (``notes/converter-time-points.md``);
+       unmet.

@@ -115,7 +115,7 @@ tt, ff_hot and conv_fast at ss_cold read 180.5 to 181.6 points a period where no
 
 ## Settings in use
 
-A larger trtol leaves the latch's decision less accurate before it stops runs: at xtrtol 20 the conversions at ff_hot trip outside the allowance, and a setting chosen corner by corner would put a different numerical error into each corner's figures. The conversions therefore keep xtrtol 12 with a 10 ns step at every corner, and the trip searches keep the former deck (13 runs of 0.31 us at reltol 1e-4, which has never stopped). What changed is the retry of a stopped conversion: trtol 7 with a 10 ns step at the same reltol of 5e-4, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period. The offset bench moved to the trapezoidal rule (notes/offset-bench-windows.md). The budget of 200 points a period at tt and 900,000 points in all is not met, and stands in signoff/pending with the best figures; no robust setting found here meets it, and a bench that cannot recover from a Newton failure (above) leaves only shorter steps.
+A larger trtol leaves the latch's decision less accurate before it stops runs: at xtrtol 20 the conversions at ff_hot trip outside the allowance, and a setting chosen corner by corner would put a different numerical error into each corner's figures. The conversions therefore keep xtrtol 12 with a 10 ns step at every corner, and the trip searches keep the former deck (13 runs of 0.31 us at reltol 1e-4, which has never stopped). What changed is the retry of a stopped conversion: trtol 7 with a 10 ns step at the same reltol of 5e-4, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period. The trapezoidal rule did not serve the offset bench either (notes/offset-bench-windows.md). The budget of 200 points a period at tt and 900,000 points in all is not met, and stands in signoff/pending with the best figures; no robust setting found here meets it, and a bench that cannot recover from a Newton failure (above) leaves only shorter steps.
 
 Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's.
 

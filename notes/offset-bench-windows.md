@@ -28,21 +28,21 @@ A trip search run during the decay, with the input stepped from vf 300 ns after 
 
 The deck at reltol 5e-4 (trtol 12) costs about 6,000 points a sample instead of 9,750, but its nominal figure reads 0.084, 0.049 and 0.338 mV at tt, ss_cold and ff_hot against 0.098, 0.063 and 0.279 mV at 1e-4, the trip search alone moving by 16 uV at tt (`signoff sim signoff/julmon.toml offset --corner CORNER --samples 0` on a copy of the deck). That is more than the budget of systematic offset can spare, so the bench keeps reltol 1e-4.
 
-## Trapezoidal integration
+## Trapezoidal integration, tried and not taken
 
-The deck now integrates with the trapezoidal rule (method=trap) at reltol 1e-4 and trtol 12. Hand runs of the deck that CI wrote (b57b615), nominal with the extracted core at ff_hot, and sample 1 at tt:
+The trapezoidal rule (method=trap) was tried on the deck to cut its time points. Hand runs of the deck that CI wrote (b57b615), nominal with the extracted core at tt and ff_hot, and samples 1 and 16 at tt:
 
-| settings | ff_hot nominal vos_mv | shift, trip (mV) | points | tt sample 1 vos_mv | points |
+| settings | tt nominal vos_mv | ff_hot nominal vos_mv | points at tt | sample 1 vos_mv | sample 16 vos_mv |
 |---|---|---|---|---|---|
-| gear, reltol 1e-4, trtol 12 (former) | 0.2793 | | | 2.1326 | 10,568 |
-| gear, reltol 2e-5, trtol 7 | 0.2452 | 0.2022, -0.0430 | 20,041 | | |
-| trap, reltol 2e-5, trtol 7 | 0.2444 | 0.2015, -0.0430 | 14,889 | | |
-| trap, reltol 1e-4, trtol 12 (in use) | 0.2370 | 0.1941, -0.0430 | 7,467 | 2.1313 | 7,690 |
-| trap, reltol 1e-4, trtol 20 | 0.2361 | | 6,342 | 2.1238 | 6,481 |
-| trap, reltol 2e-4, trtol 12 | stopped at 9.50 us | | | | |
-| trap, reltol 5e-4, trtol 12 | 0.4518 | 0.3307, -0.1211 | 4,120 | | |
-| gear, reltol 5e-4, trtol 12 | | | | 2.1195 (stopped at 13.00 us) | 6,103 |
+| gear, reltol 2e-5, trtol 7 (reference) | 0.1016 | 0.2452 | 21,208 | | |
+| trap, reltol 2e-5, trtol 7 (reference) | 0.1014 | 0.2444 | 15,652 | | |
+| gear, reltol 1e-4, trtol 12 (in use) | 0.0982 | 0.2793 | about 10,500 | 2.1326 | -1.9452 |
+| trap, reltol 1e-4, trtol 7 | 0.1620 | 0.2390 | 9,219 | 2.1168 | -1.9445 |
+| trap, reltol 1e-4, trtol 10 | | | | | -1.9645 |
+| trap, reltol 1e-4, trtol 12 | 0.1007 | 0.2370 | 7,693 | 2.1313 | stopped at 13.004 us |
+| trap, reltol 1e-4, trtol 20 | stopped at 8.50 us | 0.2361 | | 2.1238 | |
+| trap, reltol 2e-4, trtol 12 | | stopped at 9.50 us | | | |
+| trap, reltol 5e-4, trtol 12 | 0.2301 | 0.4518 | 4,098 | | |
+| gear, reltol 5e-4, trtol 12 | | | | 2.1195, stopped at 13.00 us | |
 
-The two runs at reltol 2e-5 agree within 1 uV, and the trapezoidal rule at 1e-4 lies 8 uV below them where gear at 1e-4 lay 34 uV above. At trtol 20 the nominal run at tt stopped on a time step 8.50 us in, at the first decision, so the deck keeps trtol 12. An ngspice `option` command between `stop` and `resume` left the time points of the decisions unchanged, so the trip search cannot take a looser tolerance than the windows in the same run.
-
-Nominal figures of the deck in use: 0.1007 mV at tt (hand run, as above), 0.0363 mV at ss_cold (`signoff sim signoff/julmon.toml offset --corner ss_cold --samples 0`) and 0.2370 mV at ff_hot (hand run); a run costs 26.2 periods and about 7,700 points.
+The two methods agree within 1 uV at reltol 2e-5, which stands as the reference. At trtol 12 the trapezoidal rule costs a quarter fewer points than gear and reads within 8 uV of the reference at both corners, and over the same 30 seeds at tt (CI runs of d2b1594 and 96e72ae) it read a sigma of 2.877 mV and a mean of -0.038 mV against 2.876 and -0.036 mV on the deck in use. But sample 16 stopped on a time step at its last decision, 13.004 us in, in both runs, and signoff voids a run that stops. At the default trtol of 7, sample 16 runs through, but the nominal figure at tt reads 0.1620 mV, 60 uV from the reference, where gear at reltol 1e-4 and trtol 12 reads 0.0982 mV. An ngspice `option` command between `stop` and `resume` left the time points of the decisions unchanged, so the trip search cannot take another tolerance than the windows in the same run. The deck therefore stays on gear at reltol 1e-4 and trtol 12, which ran all 30 samples through in every CI run, at about 10,500 points a sample.
