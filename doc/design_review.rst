@@ -476,7 +476,13 @@ were simulated from their extraction and the other cells from their schematics.
        of 32.3 and 14,000), with the same statistics on the same 30 seeds
        (``notes/offset-bench-windows.md``). acc_cell's row runs the charge bench's
        10 mV level alone (X5). The four sign-off configurations run side by side.
-       Every converter-level bench prints its points beside its periods.
+       Every converter-level bench prints its points beside its periods. A second
+       round tried xtrtol 20 with a 15 ns step, trip searches at the conversions'
+       reltol and the trapezoidal rule on the offset deck; each stopped runs or moved
+       a figure (conversions at ss_cold, a latch outside its allowance at ff_hot, a
+       trip search at tt, an offset sample, the offset's nominal figure by 60 uV), so
+       only the retry changed, to trtol 7 at the same reltol
+       (``notes/converter-time-points.md``, ``notes/offset-bench-windows.md``).
      - CI run of b57b615 (``/usr/bin/time -v`` around ``.ci/run`` on a clean
        clone, eight cores): 32.7 minutes of wall time and 12,782 s of user CPU time,
        about 107 minutes on two cores by CPU time alone (not run on two cores). The
@@ -485,7 +491,10 @@ were simulated from their extraction and the other cells from their schematics.
        period at tt in conv_fine; both budgets (900,000 and 200) unmet and listed in
        ``signoff/pending``. offset on the new deck, 30 samples on the tree before
        phase_gen's change: sigma 2.482 mV against 2.490 mV on the former deck, each
-       sample within 0.10 mV.
+       sample within 0.10 mV. CI run of 630fd5f, after the second round: 34.1 minutes,
+       14,813 s of user CPU time (about 123 minutes on two cores), 1,173,959 points
+       (conversions 789,536 with the cheaper retries, trip searches 67,442, offset
+       316,981), 237.7 a period at tt; all three budgets unmet.
    * - X3
      - serious
      - transfer converted 1.0, 0.7, 0.5, 0.3, 0.2, 0.1 and 0.01 V, so function_typ fit

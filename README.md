@@ -78,7 +78,8 @@ N + 1 clock periods from the start of its precharge to valid.
 ## Results
 
 Each figure below comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run`
-made on a clean clone of b57b615 beside a read-only copy of shared/ (signoff 1.6c), whose
+made on a clean clone of 630fd5f beside a read-only copy of shared/ (signoff 1.6c); the
+runs of b57b615 and 88c1e3a gave the same figures to the digits shown. Its
 full table is in build/signoff/julmon/spec/table.md. Every converter bench (conv_fine,
 conv_fast, transfer, offset) simulates the extracted acc_cell, transducer_amp and
 transducer_path (capacitance only) with the other cells from their schematics; the block
@@ -97,7 +98,7 @@ limit. Unmet rows stand in signoff/pending with their reasons.
 | tconv_fine | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | conv_fine | met |
 | tconv_fast, worst of 249 and 251 ns | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | conv_fast | met |
 | cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
-| offset, sigma of 30 samples | at most 1.2 mV | 2.88 | | | | offset | unmet |
+| offset, sigma of 30 samples | at most 1.2 mV | 2.876 | | | | offset | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
 | model_agree, model_mismatch | | | | | | model, model_mc | not built |
 | logic and flow rows | | | | | | logic, flow | not built |
@@ -161,14 +162,14 @@ stands in signoff/pending.
 
 ## CI cost
 
-`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of b57b615,
-beside a read-only copy of shared/, on this machine's eight cores, took 32.7 minutes of
-wall time and 12,782 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
-three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 107 minutes,
-within the 120 minutes CI has, but CI has not been run on a two-core machine; this stands
-in signoff/pending as ci_two_cores. The same command on a clean clone of 88c1e3a, which
-changes only documents and bench time-outs, gave every figure and count below again, in
-30.4 minutes of wall time and 13,140 s of user CPU time (about 110 minutes on two cores).
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 630fd5f,
+beside a read-only copy of shared/, on this machine's eight cores, took 34.1 minutes of
+wall time and 14,813 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
+three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 123 minutes,
+over the 120 minutes CI has, and CI has not been run on a two-core machine; this stands
+in signoff/pending as ci_two_cores. The runs of b57b615 and 88c1e3a, with the same
+simulations but for the two retries below, took 12,782 s and 13,140 s of user CPU time on
+the same machine, so the CPU time of one run varies by about 15%.
 
 The four configurations run side by side, and every conversion and trip search of a
 converter bench runs in its own ngspice process at once. The converter-level runs of that
@@ -176,28 +177,34 @@ CI took these counts (ngspice's `rusage all`, as the benches print them):
 
 | runs | clock periods | accepted time points | points a period |
 |---|---|---|---|
-| conversions of conv_fine, conv_fast and transfer | 3,112.2 | 805,565 | 258.8 |
+| conversions of conv_fine, conv_fast and transfer | 3,112.2 | 789,536 | 253.7 |
 | trip searches of the same benches | 177.3 | 67,442 | 380.4 |
 | offset, 30 samples | 786.1 | 316,981 | 403.2 |
-| all | 4,075.6 | 1,189,988 | 292.0 |
+| all | 4,075.6 | 1,173,959 | 288.0 |
 
 A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_cold and
 241.8 at ff_hot), and 237.8 in transfer. Two of conv_fast's twelve conversions (10 mV at
-tt and ss_cold) stopped on a time step and were run again at trtol 7, and their points
-count with the stopped runs', so conv_fast read 406.8 points a period at tt. The totals
-are over the 900,000 points of the budget before the model's conversions are added, and a
-period at tt is over 200; both stand in signoff/pending (time_points, ci_time_points). The
-totals were summed from the build folder of that run with
+tt with 249 ns and at ss_cold with 251 ns) stopped on a time step, as they did in the
+earlier runs, and were run again at trtol 7 and the same reltol; their points count with
+the stopped runs', so conv_fast read 370.2 points a period at tt. The retry at half the
+reltol that those runs used cost 6,000 and 10,000 points more. The totals are over the
+900,000 points of the budget before the model's conversions are added, and a period at tt
+is over 200; both stand in signoff/pending (time_points, ci_time_points), and
+notes/converter-time-points.md and notes/offset-bench-windows.md record the settings
+tried: a larger trtol and step stopped conversions at ss_cold and left a conversion's
+latch outside its trip allowance at ff_hot, and the trapezoidal rule on the offset deck
+stopped a sample or moved its nominal figure by 60 uV. The totals were summed from the
+build folder of that run with
 
     grep -ahE '^(periods_total|points_total|trip_periods|trip_points|periods|points) = ' \
         build/signoff/julmon/spec/conv_*/*/command.log build/signoff/julmon/spec/transfer/*/command.log \
         build/signoff/julmon/spec/offset/*/run.log | awk '{sum[$1] += $3} END {for (n in sum) print n, sum[n]}'
 
-Every bench has a time-out of at least twice its time in that run, with the machine full:
-conv_fine 90 minutes (32 at ss_cold), conv_fast 60 (26 at ss_cold, one retry included),
-transfer 120 (26), charge_10mv 40 (about 12 a corner), charge 60 (past 20 minutes beside
-a CI run, not timed further), and the other block benches signoff's default of 30 (each
-under a minute).
+Every bench has a time-out of at least twice its time in that run, with the machine full
+(from the start and end times of each bench's files): conv_fine 90 minutes (33 at
+ss_cold), conv_fast 60 (25 at ss_cold, one retry included), transfer 120 (27),
+charge_10mv 40 (11 to 13 a corner), charge 60 (past 20 minutes beside a CI run, not timed
+further), and the other block benches signoff's default of 30 (each under a minute).
 
 ## Use
 
