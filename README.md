@@ -186,8 +186,8 @@ A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_
 241.8 at ff_hot), and 237.8 in transfer. Two of conv_fast's twelve conversions (10 mV at
 tt with 249 ns and at ss_cold with 251 ns) stopped on a time step, as they did in the
 earlier runs, and were run again at trtol 7 and the same reltol; their points count with
-the stopped runs', so conv_fast read 370.2 points a period at tt. The retry at half the
-reltol that those runs used cost 6,000 and 10,000 points more. The totals are over the
+the stopped runs', so conv_fast read 370.2 points a period at tt. In the run of b57b615
+the retries ran at half the reltol and cost 6,000 and 10,000 points more. The totals are over the
 900,000 points of the budget before the model's conversions are added, and a period at tt
 is over 200; both stand in signoff/pending (time_points, ci_time_points), and
 notes/converter-time-points.md and notes/offset-bench-windows.md record the settings

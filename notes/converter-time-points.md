@@ -111,7 +111,7 @@ A CI run of 96e72ae kept xtrtol 12 with a 10 ns step at ss_cold, and ran the tri
 - conv_fast's 10 mV conversion at ss_cold with 251 ns stopped at 44.2563 us, where it stopped in the CI run of b57b615, and its retry at trtol 7 with a 10 ns step and the same reltol ran through.
 - One of the offset bench's 30 samples stopped (notes/offset-bench-windows.md).
 
-tt, ff_hot and conv_fast at ss_cold read 180.5 to 181.6 points a period where nothing stopped.
+The conversions at xtrtol 20 that ran through (conv_fine and conv_fast at tt, conv_fast at ff_hot, transfer) read 180.5 to 181.6 points a period.
 
 ## Settings in use
 
