@@ -79,6 +79,8 @@ module julmon_model #(
     integer decision = 0;
     real    held_before;
     real    noise;
+    logic   trip;
+    logic   latched = 1'b0;
 
     initial begin
         vc = 0.01;
@@ -97,14 +99,19 @@ module julmon_model #(
         precharging = 1'b0;
 
         noise = VN_COMPARATOR * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        cmp <= #1 vin - (vc + VOS_FOLLOWER) - noise > VOS_COMPARATOR;
+        trip = vin - (vc + VOS_FOLLOWER) - noise > VOS_COMPARATOR;
+        cmp <= #1 trip;
 
-        // unrounded count: where the input lies between the last two held levels, in ln
-        if (vin - (vc + VOS_FOLLOWER) > VOS_COMPARATOR && !cmp && decision > 0)
+        // unrounded count: where the input lies between the two held levels about the
+        // noiseless crossing, in ln, taken at that crossing or at an earlier noisy trip
+        if (decision == 0) begin
+            count = 0.0;
+            latched = 1'b0;
+        end else if (!latched && (trip || vin - (vc + VOS_FOLLOWER) > VOS_COMPARATOR)) begin
             count = decision - 1 + $ln((held_before + VOS_FOLLOWER + VOS_COMPARATOR) / vin)
                   / $ln((held_before + VOS_FOLLOWER + VOS_COMPARATOR) / (vc + VOS_FOLLOWER + VOS_COMPARATOR));
-        else if (decision == 0)
-            count = 0.0;
+            latched = 1'b1;
+        end
         held_before = vc;
 
         #2 pulsing = run;
