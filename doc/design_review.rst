@@ -96,7 +96,9 @@ First review
        rises.
      - Count limits of 640 (fine) and 160 (fast) in julmon_ctrl, with under set.
      - ``tests/ctrl.test`` (Icarus) runs both limits and an input above U0 (code 0,
-       over); passed. The logic bench around the model is not built yet.
+       over); passed. The logic bench runs both limits around the model, with inputs on
+       either side of the held levels next to them, 0 V and inputs above U0; 0 failures
+       (``signoff sim``, not yet in a CI run).
    * - R9
      - minor
      - 3.6 V corner: hv NMOS is rated at 3.3 V only for L of 0.6 um or more, PMOS for
@@ -165,7 +167,9 @@ Second review
        presents it as code_fast.
      - ``tests/ctrl.test`` changes the mode inside a conversion and 1 ns before the
        precharge edge, and checks code_fast against the mode each conversion used;
-       passed. The logic bench around the model is not built yet.
+       passed. The logic bench around the model changes the mode inside conversions and
+       1 ns before each of the last four falling edges ahead of a precharge; 0 failures
+       (``signoff sim``, not yet in a CI run).
 
 Findings during the first design
 --------------------------------

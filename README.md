@@ -101,7 +101,9 @@ limit. Unmet rows stand in signoff/pending with their reasons.
 | offset, sigma of 30 samples | at most 1.2 mV | 2.876 | | | | offset | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
 | model_agree, model_mismatch | | | | | | model, model_mc | not built |
-| logic and flow rows | | | | | | logic, flow | not built |
+| logic_bench, failed checks | at most 0 | 0 | | | | logic | met in signoff sim, not yet in a CI run |
+| logic_reset, unknown outputs | at most 0 | 0 | | | | logic | met in signoff sim, not yet in a CI run |
+| flow rows | | | | | | flow | not built |
 
 transfer converts seven inputs evenly spaced in log from 1.0 V to 10 mV (1.0, 0.464,
 0.215, 0.1, 0.0464, 0.0215 and 0.01 V) and prints each input's calibrated error from its
@@ -159,6 +161,49 @@ wcs passives at 3.0 V and -40 C; ss with bcs passives at 3.6 V and 85 C). Its re
 runs/crossings.txt. Every block kept working there, the charge per pulse stays within
 9.4 aC and rail_excursion within 0.212 V; cmp_noise misses 60 uV at three of them, which
 stands in signoff/pending.
+
+## Control logic
+
+The logic bench (benches/logic_tb.sv, run by benches/logic.tcl) simulates julmon_ctrl
+inside the real-number model (model/julmon_model.sv) in Icarus. The model runs with its
+default parameters, so offsets, noise, charge and leakage are zero and every conversion
+has exactly one right code: the first k at which the held level U0 xi^k, iterated as the
+model iterates it, lies below the input, or the count limit. Each result is held to that
+code with no tolerance, and away from the held levels also to N = ln(Uin/U0) / ln(xi)
+rounded up. The bench also checks over and under, code_fast against the mode that the
+conversion ran in, one valid pulse for each result with the result held through it, and
+the length of every conversion. A conversion that ends with code N takes N + 1 clock
+periods from the start of its precharge to valid, and one that ends under range takes the
+count limit's 640 or 160 periods.
+
+| case | stimulus |
+|---|---|
+| range, each mode | 120 inputs log-spaced from 1.3 V to 15 uV, inputs 1 ppb above and below the held levels after 0, 1, 2, 7, 40 and 120 pulses and after the count limit less 5, 2, 1 and 0 pulses and plus 1, U0 itself, 2 V, 0 V, -50 mV and 10 mV |
+| back-to-back | 14 results in each mode, over range (1.5 V) and code 1 mixed, one or two periods each |
+| mode change | inside a conversion, a 10-period pulse on the pin within one, 1 ns after the precharge edge, and 1 ns before the precharge edge and before each of the three falling edges ahead of it, in both directions |
+| reset | at power-up with the mode pin high, inside a conversion with the mode changed during reset, and in a precharge half while valid is high |
+
+A mode pin held for three periods before a precharge must be taken there. A later change
+may be taken at that precharge or at the next one, because of the two-stage synchroniser,
+but the conversion must run in one mode and code_fast must name it. After each reset the
+first precharge must start within three periods of release, and the conversion that
+follows must be whole and correct.
+
+The reset test is part of the same run. It samples pre, run, fast, code, code_fast, valid,
+over and under at every clk edge from the assertion of each of the three resets to six
+periods after its release, and at the assertion and release themselves, and counts the
+outputs found unknown (x or z) as unknown_outputs. Every failed check prints a line
+starting with FAIL.
+
+`signoff sim signoff/julmon.toml logic --corner tt` ran 375 conversions (about 69,000
+clock periods) with failures = 0 and unknown_outputs = 0. These are figures of the model
+with the RTL of julmon_ctrl, and the bench has not yet run in CI.
+
+The planted logic fault (tests/faults/limit_one_late.patch) compares the count limit one
+count late, so a conversion below range makes one decision too many. Applied to a copy of
+the tree, the bench reads failures = 38. An input between the held levels after 639 and
+640 pulses (159 and 160 in fast mode) reads code 640 (160) without under, and each of 33
+conversions that end under range takes one period more.
 
 ## CI cost
 
@@ -231,7 +276,7 @@ means that every failing item stands in signoff/pending with its reason.
 | cells/ | one SPICE subcircuit per block, julmon_core.sp as the analog top |
 | rtl/ | julmon_ctrl.sv |
 | layout/ | julmon_core.tcl, the Magic script that draws acc_cell, transducer_amp and transducer_path; rhigh_layers.py, which adds the implant layers Magic leaves out; plot_layout.py |
-| benches/ | ngspice decks, the converter runner conv.tcl, the d_cosim wrapper, and crossings.toml, the configuration of `make crossings` |
+| benches/ | ngspice decks, the converter runner conv.tcl, the d_cosim wrapper, the logic bench logic_tb.sv with its runner logic.tcl, and crossings.toml, the configuration of `make crossings` |
 | tools/ | caldb.tcl, calibrated dB error from codes |
 | signoff/ | julmon.toml, the locked julmon.limits.toml, one analog configuration per drawn cell, pending |
 | tests/ | tcltest suites, their cases, and faults/ with the planted faults |
