@@ -429,7 +429,7 @@ module logic_tb;
         $finish;
     endtask
 
-    // the stimulus takes about 69,000 periods
+    // watchdog, about six times the 69,000 periods of the stimulus
     initial begin
         #(400_000 * PERIOD);
         check(1'b0, $sformatf("stimulus stopped after %0d of %0d inputs", queued_results, fed));
