@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all rtl synth layout plots test tcltest signoff demo charge crossings clean FORCE
+.PHONY: all rtl synth layout plots flow test tcltest signoff demo charge crossings clean FORCE
 
 all: rtl synth layout
 
@@ -20,6 +20,11 @@ build/julmon_ctrl.synth.v: rtl/julmon_ctrl.sv
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/julmon_ctrl.synth.log \
 		-p "read_slang $<; synth -top julmon_ctrl; check -assert; write_verilog -noattr $@"
+
+# julmon_ctrl through the stock OpenROAD flow, with its route violations and slack; not part
+# of all, because the flow bench of signoff/julmon.toml runs it
+flow:
+	tclsh flow/run_flow.tcl build/flow
 
 # the drawn core: one Magic run draws every cell, checks it with Magic's own DRC and writes
 # its GDS; the rhigh implant layers that Magic leaves out are added afterwards
