@@ -101,7 +101,8 @@ limit. Unmet rows stand in signoff/pending with their reasons.
 | offset, sigma of 30 samples | at most 1.2 mV | 2.876 | | | | offset | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
 | model_agree, model_mismatch | | | | | | model, model_mc | not built |
-| logic and flow rows | | | | | | logic, flow | not built |
+| logic rows | | | | | | logic | not built |
+| flow_routed and slack rows | | | | | | flow | met, below |
 
 transfer converts seven inputs evenly spaced in log from 1.0 V to 10 mV (1.0, 0.464,
 0.215, 0.1, 0.0464, 0.0215 and 0.01 V) and prints each input's calibrated error from its
@@ -160,6 +161,44 @@ runs/crossings.txt. Every block kept working there, the charge per pulse stays w
 9.4 aC and rail_excursion within 0.212 V; cmp_noise misses 60 uV at three of them, which
 stands in signoff/pending.
 
+## Control logic flow
+
+julmon_ctrl is placed and routed on sg13g2_stdcell by the stock OpenROAD flow (ORFS at
+FLOW_HOME, platform ihp-sg13g2) with flow/config.mk and flow/constraint.sdc. `make flow`
+runs `tclsh flow/run_flow.tcl build/flow`, and the flow bench of signoff/julmon.toml runs
+the same script in its own run folder. The script runs the flow from synthesis to its
+final report on one core, reads the detailed router's last violation count (its DRC report
+must hold as many entries), and then times the routed design with flow/slack.tcl in one
+OpenROAD session per corner. Each session loads the kit's slow (1.08 V, 125 C) or fast
+(1.32 V, -40 C) Liberty alone, the flow's extracted parasitics and the committed SDC,
+propagates the clock and sets derates of 0.95 early and 1.05 late on cells and nets. The
+script exits non-zero when a step fails, when a report is missing or when a figure is not
+printed.
+
+The clock period is 500 ns. Every register that reads an input is clocked on the falling
+edge, and every port budget counts from the rising edge. cmp, which the comparator decides
+at the rising edge, may arrive up to 100 ns later, and so may mode and the release of
+rst_n. Outputs must settle 100 ns before the next rising edge. A setup uncertainty of 1 ns
+covers the clk high time of 249 to 251 ns. The flow repairs against both Liberty corners
+with a hold margin of 0.1 ns, and the block holds 31 flip-flops in a core of 80 by 80 um
+at 48% utilisation.
+
+| figure | value | row |
+|---|---|---|
+| route_violations | 0 | flow_routed |
+| setup_slack_slow_ns | 147.48 | setup_slow |
+| hold_slack_slow_ns | 0.3675 | hold_slow |
+| setup_slack_fast_ns | 148.35 | setup_fast |
+| hold_slack_fast_ns | 0.1215 | hold_fast |
+
+These figures come from `signoff sim signoff/julmon.toml flow --corner tt` on cf92302 and
+are from the extracted layout (the routed design with OpenRCX parasitics). The run took
+80 s of wall time and 71 s of user CPU time beside a load average of 4 to 6 on eight
+cores, and `make flow` read the same figures in 86 s. At both corners the worst setup slack is
+the recovery of rst_n at a falling edge, with cmp into the counter close behind, and the
+worst hold path runs from the mode synchroniser into fast. The flow's extraction has one
+set of rules, so both corners time the same parasitics.
+
 ## CI cost
 
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 630fd5f,
@@ -216,11 +255,13 @@ further), and the other block benches signoff's default of 30 (each under a minu
 | `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/, side by side (what `.ci/run` calls) |
 | `make charge` | net charge per pulse on vc at every corner (about 9 minutes a corner), written to runs/charge.txt |
 | `make -j4 crossings` | each block's shortest bench at the four crossings of the ranges, written to runs/crossings.txt, failures too |
+| `make flow` | julmon_ctrl through the stock OpenROAD flow into build/flow, with its route violations and slack |
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus
 libraries, Icarus Verilog, Yosys with read_slang, Tcl 8.6 with tcltest, Magic and netgen, a Python
 with KLayout's module (PYTHON_EXE; `.ci/run` installs it from PyPI where it is missing),
-the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command that judges every row of the
+the IHP SG13G2 kit under PDK_ROOT, the OpenROAD flow scripts (ORFS) under FLOW_HOME with
+their OpenROAD, and `signoff`, the sign-off command that judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item stands in signoff/pending with its reason.
 
@@ -230,6 +271,7 @@ means that every failing item stands in signoff/pending with its reason.
 |---|---|
 | cells/ | one SPICE subcircuit per block, julmon_core.sp as the analog top |
 | rtl/ | julmon_ctrl.sv |
+| flow/ | the OpenROAD flow's design configuration and constraints of julmon_ctrl, run_flow.tcl, slack.tcl |
 | layout/ | julmon_core.tcl, the Magic script that draws acc_cell, transducer_amp and transducer_path; rhigh_layers.py, which adds the implant layers Magic leaves out; plot_layout.py |
 | benches/ | ngspice decks, the converter runner conv.tcl, the d_cosim wrapper, and crossings.toml, the configuration of `make crossings` |
 | tools/ | caldb.tcl, calibrated dB error from codes |
