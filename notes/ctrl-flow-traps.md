@@ -33,3 +33,7 @@ The detailed router writes its report even when it ends with no violation, as an
 file. The script reads the count from the router's last "Number of violations" line and
 requires the report to exist and hold that many entries, so an empty report reads zero
 and a missing one fails.
+A route stopped after its second iteration (DETAILED_ROUTE_END_ITERATION=1, the flow's
+route target in /tmp/flow/viol) still ended without an error. Its log counted 32
+violations and its report held 32 entries, which the script reads as 32, so only the
+figure catches an unfinished route.
