@@ -80,13 +80,14 @@ ${analyses}rusage all
 }]
 }
 
-# Three pulses from a held level: vc, and the follower's and transducer amplifier's
-# offsets, at the end of each pause
+# Four pulses from a held level: vc, and the follower's and transducer amplifier's
+# offsets, at the end of each pause. The first pulse after the operating point is left
+# out of every fit: at 10 mV it read 4 uV from the next three at tt.
 proc pulse_deck {level mode} {
     set preamble [core_preamble]
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set held [expr {0.5 + $level}]
-    return [subst -nocommands {* julmon core, three pulses in $mode mode from $level V above vcm
+    return [subst -nocommands {* julmon core, four pulses in $mode mode from $level V above vcm
 $preamble
 
 vsig sig 0 0.5
@@ -101,7 +102,7 @@ cload cmp 0 5f
 
 .control
 save v(xcore.vc) v(xcore.vf) v(xcore.xtransducer.src)
-tran 1n 1.75u 0 10n
+tran 1n 2.25u 0 10n
 let held = v(xcore.vc) - 0.5
 let follower = v(xcore.vf) - v(xcore.vc)
 let transducer = v(xcore.vf) - v(xcore.xtransducer.src)
@@ -109,9 +110,10 @@ meas tran u0 find held at=0.245u
 meas tran u1 find held at=0.745u
 meas tran u2 find held at=1.245u
 meas tran u3 find held at=1.745u
-meas tran vos_follower find follower at=1.745u
-meas tran vos_transducer find transducer at=1.745u
-print u0 u1 u2 u3 vos_follower vos_transducer
+meas tran u4 find held at=2.245u
+meas tran vos_follower find follower at=2.245u
+meas tran vos_transducer find transducer at=2.245u
+print u0 u1 u2 u3 u4 vos_follower vos_transducer
 rusage all
 .endc
 .end
@@ -166,8 +168,8 @@ proc param {name value source} {
     dict set ::sources $name $source
 }
 
-param VOS_FOLLOWER [block pulses_fine_10m vos_follower] "pulses_fine_10m: vf - vc after three pulses from 10 mV"
-param VOS_TRANSDUCER [block pulses_fine_10m vos_transducer] "pulses_fine_10m: vf - src after three pulses from 10 mV"
+param VOS_FOLLOWER [block pulses_fine_10m vos_follower] "pulses_fine_10m: vf - vc after four pulses from 10 mV"
+param VOS_TRANSDUCER [block pulses_fine_10m vos_transducer] "pulses_fine_10m: vf - src after four pulses from 10 mV"
 param VOS_COMPARATOR [expr {[block cmp_trip trip_510_mv] * 1e-3}] "cmp_trip: input step at the trip, 10 mV held"
 param VN_COMPARATOR [expr {[block cmp_noise vn_uv] * 1e-6}] "cmp_noise: follower, 10 kOhm source and preamp, .noise"
 # leakage onto vc at 10 mV, which the model takes out of vc
@@ -178,10 +180,10 @@ set block_points 0
 foreach mode $modes {
     set key [string toupper $mode]
     set top [dict get $block pulses_${mode}_1v12]
-    need $top {u0 u3 vos_follower vos_transducer accepted_points} pulses_${mode}_1v12
+    need $top {u1 u4 vos_follower vos_transducer accepted_points} pulses_${mode}_1v12
     set top_drive [expr {[dict get $top vos_follower] - [dict get $top vos_transducer]}]
-    set xi [expr {pow(([dict get $top u3] + $top_drive) / ([dict get $top u0] + $top_drive), 1.0 / 3.0)}]
-    param XI_$key $xi "pulses_${mode}_1v12: ratio of three pulses from 1.12 V"
+    set xi [expr {pow(([dict get $top u4] + $top_drive) / ([dict get $top u1] + $top_drive), 1.0 / 3.0)}]
+    param XI_$key $xi "pulses_${mode}_1v12: ratio of the last three of four pulses from 1.12 V"
 
     set top_ratio [block ratio ratio_${mode}_1v12]
     foreach level {100m 10m} {
@@ -189,18 +191,18 @@ foreach mode $modes {
             "ratio: sink ratio at $level over its value at 1.12 V"
     }
 
-    # charge a pulse: what the three pulses from 10 mV leave beyond the decay
+    # charge a pulse: what the pulses from 10 mV leave beyond the decay
     set low [dict get $block pulses_${mode}_10m]
-    need $low {u0 u1 u2 u3 accepted_points} pulses_${mode}_10m
+    need $low {u1 u2 u3 u4 accepted_points} pulses_${mode}_10m
     set xi_low [expr {pow($xi, [dict get $params BEND_${key}_10M])}]
     set residual 0.0
-    foreach {before after} {u0 u1 u1 u2 u2 u3} {
+    foreach {before after} {u1 u2 u2 u3 u3 u4} {
         set ub [dict get $low $before]
         set ua [dict get $low $after]
         set residual [expr {$residual + ($ua - ($xi_low * ($ub + $drive) - $drive)) / 3.0}]
     }
     param Q_$key [expr {$cap * $residual + [dict get $params I_LEAK] * $period}] \
-        "pulses_${mode}_10m: step of three pulses from 10 mV beyond the decay, with the leakage added back"
+        "pulses_${mode}_10m: last three of four pulses from 10 mV beyond the decay, leakage added back"
     incr block_points [dict get $top accepted_points]
     incr block_points [dict get $low accepted_points]
 }
@@ -214,7 +216,7 @@ dict for {name value} $params {
     puts [format "param_%s = %.8g" [string tolower $name] $value]
     puts stderr [format "model: %-15s %.8g  %s" $name $value [dict get $sources $name]]
 }
-puts [format "block_periods = %.1f" [expr {[llength $modes] * 2 * 1.75e-6 / $period}]]
+puts [format "block_periods = %.1f" [expr {[llength $modes] * 2 * 2.25e-6 / $period}]]
 puts [format "block_points = %d" $block_points]
 
 # the model in Icarus, one conversion a line of the inputs file
@@ -265,25 +267,29 @@ proc curve {mode low points} {
         if {[dict get $r over] || [dict get $r under]} {
             error "model: [dict get $r vin] V read over or under range in $mode mode"
         }
-        lappend curve [dict get $r vin] [dict get $r code] [caldb::error_db $counts [dict get $r vin]]
+        lappend curve [dict get $r vin] [dict get $r code] [caldb::error_db $counts [dict get $r vin]] \
+            [dict get $r count]
     }
     return $curve
 }
 
 if {$bench eq "model_mc"} {
     set worst 0.0
-    foreach {vin code error} [curve fine 0.03 16] {
+    foreach {vin code error count} [curve fine 0.03 16] {
         set worst [expr {max($worst, abs($error))}]
     }
     puts [format "worst_err_db = %.4f" $worst]
     exit 0
 }
 
-# transfer curve in both modes, 10 mV to 1.0 V
+# transfer curve in both modes, 10 mV to 1.0 V, and the mean step over it
 foreach mode {fine fast} {
-    foreach {vin code error} [curve $mode 0.01 21] {
-        puts [format "curve %s vin=%s code=%d err_db=%.4f" $mode $vin $code $error]
+    foreach {vin code error count} [curve $mode 0.01 21] {
+        puts [format "curve %s vin=%s code=%d count=%.4f err_db=%.4f" $mode $vin $code $count $error]
+        dict set counts_of $mode $vin $count
     }
+    set span [expr {[dict get $counts_of $mode 0.01] - [dict get $counts_of $mode 1]}]
+    puts [format "step_%s_db = %.5f" $mode [expr {40.0 / $span}]]
 }
 if {$bench eq "model_curve"} {
     exit 0
