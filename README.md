@@ -101,6 +101,8 @@ limit. Unmet rows stand in signoff/pending with their reasons.
 | offset, sigma of 30 samples | at most 1.2 mV | 2.876 | | | | offset | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
 | model_agree, model_mismatch | | | | | | model, model_mc | not built |
+| model_step_fine, model's mean step | 0.133 to 0.146 dB | 0.1384 | | | | model_curve | met in signoff sim, not yet in a CI run |
+| model_step_fast, model's mean step | 0.563 to 0.584 dB | 0.5744 | | | | model_curve | met in signoff sim, not yet in a CI run |
 | logic_bench, failed checks | at most 0 | 0 | | | | logic | met in signoff sim, not yet in a CI run |
 | logic_reset, unknown outputs | at most 0 | 0 | | | | logic | met in signoff sim, not yet in a CI run |
 | flow_routed and slack rows | | | | | | flow | met in signoff sim, below |
@@ -128,6 +130,19 @@ Two faults are planted there: a layout fault that LVS must catch
 and a circuit fault that a figure must catch (tests/faults/mirror_unit_count.patch, the 5:1
 mirror netlisted and drawn alike with four input units, which LVS matches and
 path_ratio_fine reads as 0.250). Both are caught.
+
+Two more project rows hold the model to the plan's step windows at tt: model_step_fine and
+model_step_fast, the model's mean step over 1.0 V to 10 mV in each mode, with its
+parameters taken from block runs of the extracted core (model_curve). `signoff sim
+signoff/julmon.toml model_curve --corner tt` reads 0.13836 dB (fine) and 0.5744 dB (fast).
+The circuit fault that must move a figure of the model is
+tests/faults/quarter_segment_length.patch: the quarter segment xr9 of transducer_path's
+resistor string netlisted and drawn alike at a full segment's length (6.3 um for 1.58 um).
+On a patched copy with the layout remade, `signoff run signoff/transducer_path.toml` passes
+DRC and LVS with path_ratio_fine at 0.2004 to 0.2007 (0.2004 to 0.2008 unpatched), and
+model_curve at tt reads a fine step of 0.1270 dB, below its window, with the fast step
+unchanged at 0.5744 dB. The faults check of julmon.toml has not run yet, because it is part
+of the whole converter run.
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
 signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core. The
