@@ -31,8 +31,9 @@ link_logic
 # with vc held between pulses (run and pre low), so vf carries the parked current and the
 # loads that the latch's kickback sees in a conversion. A bare comparator chain with an
 # ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
-# One decision a try, after the operating point; the input step is bisected from +-4 mV
-# over 12 tries, to 2 uV at the input.
+# One decision a try, 50 ns after the operating point, which already holds the input step;
+# the step is bisected from +-4 mV over 12 tries, to 2 uV at the input. A clk edge at
+# 0.25 us read the same steps and levels within 0.5 uV of preamp output at each corner.
 proc trip_deck {level mode} {
     global env root
     set fast [expr {$mode eq "fast" ? 1 : 0}]
@@ -45,7 +46,7 @@ vhold hold 0 $level
 vdiff sig hold 0
 rsrc sig vin 10k
 
-vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 248n 500n)
+vclk clk 0 pulse(0 {vddl} 0.05u 2n 2n 248n 500n)
 vrun run 0 0
 vpre pre 0 0
 vfast fast 0 {$fast*vddl}
@@ -58,13 +59,16 @@ save v(cmp) v(xcore.pre_p) v(xcore.pre_n)
 let low = -4m
 let high = 4m
 let k = 0
+let sim_time = 0
 while k < 12
   let mid = 0.5*(low + high)
   alter vdiff dc = \$&mid
-  tran 1n 0.31u 0 10n
-  meas tran decision find v(cmp) at=0.3u
+  tran 1n 0.11u 0 10n
+  meas tran decision find v(cmp) at=0.1u
+  let t_end = time[length(time) - 1]
   set run = \$curplot
   setplot const
+  let sim_time = sim_time + {\$run}.t_end
   let tripped = {\$run}.decision
   if tripped > 0.5
     let high = mid
@@ -76,11 +80,12 @@ while k < 12
 end
 let mid = 0.5*(low + high)
 alter vdiff dc = \$&mid
-tran 1n 0.31u 0 10n
+tran 1n 0.11u 0 10n
 let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
-meas tran level find preamp_out at=0.249u
+meas tran level find preamp_out at=0.049u
 let step_mv = 1000*mid
-print step_mv
+let trip_time = sim_time + time[length(time) - 1]
+print step_mv trip_time
 rusage all
 .endc
 .end
@@ -89,7 +94,7 @@ rusage all
 
 # every trip level runs at once, each in its own ngspice process
 proc trip_levels {inputs mode} {
-    global folder period trip_points
+    global folder period trip_points trip_periods
     set runs [dict create]
     foreach vin $inputs {
         set name [format "trip_%s_%s" $mode [label $vin]]
@@ -99,7 +104,7 @@ proc trip_levels {inputs mode} {
     foreach vin $inputs {
         lassign [dict get $runs $vin] name run
         set values [spicerun::finish $run]
-        foreach key {level step_mv accepted_points} {
+        foreach key {level step_mv trip_time accepted_points} {
             if {![dict exists $values $key]} {
                 error "conv: the trip-level run $name printed no $key"
             }
@@ -109,6 +114,7 @@ proc trip_levels {inputs mode} {
         }
         dict set result $vin [dict get $values level]
         incr trip_points [dict get $values accepted_points]
+        set trip_periods [expr {$trip_periods + [dict get $values trip_time] / $period}]
     }
     return $result
 }
@@ -142,6 +148,7 @@ proc convert {vin mode high level run} {
 }
 
 set trip_points 0
+set trip_periods 0.0
 set levels [trip_levels $inputs $mode]
 foreach vin $inputs {
     puts [format "trip_level_%s_mv = %.4f" [label $vin] [expr {[dict get $levels $vin] * 1000}]]
@@ -180,8 +187,7 @@ foreach high $high_times {
 puts [format "periods_total = %.1f" $periods_total]
 puts [format "points_total = %d" $points_total]
 puts [format "points_per_period = %.1f" [expr {$points_total / $periods_total}]]
-# each trip level takes 13 tries of 0.31 us
-puts [format "trip_periods = %.1f" [expr {[llength $inputs] * 13 * 0.31e-6 / $period}]]
+puts [format "trip_periods = %.1f" $trip_periods]
 puts [format "trip_points = %d" $trip_points]
 
 proc field {high vin key} {
