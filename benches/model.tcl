@@ -220,13 +220,16 @@ puts [format "block_periods = %.1f" [expr {[llength $modes] * 2 * 2.25e-6 / $per
 puts [format "block_points = %d" $block_points]
 
 # the model in Icarus, one conversion a line of the inputs file
-proc run_model {name lines} {
+proc run_model {name lines {given {}}} {
     global root folder params
+    if {$given eq {}} {
+        set given $params
+    }
     set file [open [file join $folder $name.in] w]
     puts -nonewline $file [join $lines \n]
     close $file
     set args {}
-    dict for {key value} $params {
+    dict for {key value} $given {
         lappend args -Pmodel_conv.$key=$value
     }
     exec -ignorestderr iverilog -g2012 -s model_conv -o [file join $folder $name.vvp] {*}$args \
@@ -291,6 +294,26 @@ foreach mode {fine fast} {
     set span [expr {[dict get $counts_of $mode 0.01] - [dict get $counts_of $mode 1]}]
     puts [format "step_%s_db = %.5f" $mode [expr {40.0 / $span}]]
 }
+# each error term alone at 10 mV after calibration, fine mode, from unrounded counts
+set ideal [dict create XI_FINE [dict get $params XI_FINE] XI_FAST [dict get $params XI_FAST] SEED $seed]
+set terms {
+    offsets {VOS_FOLLOWER VOS_TRANSDUCER VOS_COMPARATOR}
+    charge {Q_FINE}
+    leakage {I_LEAK}
+    bend {BEND_FINE_100M BEND_FINE_10M}
+    all {}
+}
+foreach {term keys} $terms {
+    set given $ideal
+    foreach key [expr {$term eq "all" ? [dict keys $params] : $keys}] {
+        dict set given $key [dict get $params $key]
+    }
+    dict set given VN_COMPARATOR 0.0
+    set results [run_model term_$term {"0 1.0" "0 0.1" "0 0.01"} $given]
+    set counts [caldb::parse [join [lmap r $results {format "vin=%s count=%s" [dict get $r vin] [dict get $r count]}] \n]]
+    puts [format "err_10mv_%s_db = %.4f" $term [caldb::error_db $counts 0.01]]
+}
+
 if {$bench eq "model_curve"} {
     exit 0
 }
