@@ -177,6 +177,50 @@ runs/crossings.txt. Every block kept working there, the charge per pulse stays w
 9.4 aC and rail_excursion within 0.212 V; cmp_noise misses 60 uV at three of them, which
 stands in signoff/pending.
 
+## Model
+
+model/julmon_model.sv is a real-number model of the converter with julmon_ctrl inside it.
+Each pulse maps the held voltage U on the capacitor as
+
+    U(n+1) = xi(U) (U(n) + Vd) - Vd + (Q - I_leak T) / C,    Vd = Vf - Vt
+
+where Vf is the follower's offset (vf - vc), Vt the transducer amplifier's (its input less
+the top of its resistor string), Q the net charge of a pulse, I_leak the leakage out of vc,
+T the clock period and C = 40 pF. xi(U) is the ratio at U0 raised to the sink ratio at U
+over its value at U0, taken linear in ln U between 10 mV, 100 mV and U0. Decision k trips
+when the input exceeds U(k) + Vf by more than the comparator's offset plus one seeded
+normal sample of its noise. The model also gives an unrounded count, where the input lies
+between the two held levels about its noiseless crossing in ln.
+
+benches/model.tcl takes every parameter from short block runs at the corner it is given,
+through the corner's header and the netlist of the extracted core, and prints each with its
+source:
+
+| parameter | block run | tt |
+|---|---|---|
+| XI_FINE, XI_FAST | four pulses of the whole core from 1.12 V, the last three fitted | 0.98418, 0.93588 |
+| BEND at 100 mV and 10 mV | sink ratio with vc held by a source and SW1 closed | fine 0.99694 and 0.99948, fast 0.99339 and 0.99299 |
+| VOS_FOLLOWER, VOS_TRANSDUCER | the same pulse run from 10 mV, at the end of its last pause | +100.4 uV, +20.0 uV |
+| VOS_COMPARATOR | cmp_trip at 10 mV | -0.5 uV |
+| VN_COMPARATOR | cmp_noise (.noise, follower, source and preamp) | 58.3 uV |
+| I_LEAK | leak at 10 mV | -0.10 pA |
+| Q_FINE, Q_FAST | what four pulses from 10 mV leave beyond the decay, the first left out | -30 aC, -412 aC |
+
+The first pulse after the operating point is left out of each fit, because at 10 mV it
+read 4 uV from the next three at tt. The model bench then runs the three transistor
+conversions of conv_fine at the same corner and prints agree_codes, the largest difference
+between model and transistor codes; model_curve prints the model's transfer curve in both
+modes from 10 mV to 1.0 V with each input's calibrated error from its unrounded count, the
+mean steps, and each error term alone at 10 mV. model_mc runs the fine-mode block runs of
+each fixed-seed mismatch sample and prints the worst calibrated error from 30 mV to 1.0 V.
+
+`signoff sim signoff/julmon.toml model --corner tt` on c55b84f (extracted core) read the codes 8, 152 and 296 at 1.0 V, 100 mV and 10 mV from both the model and
+the transistors, so agree_codes = 0 against 2; the transistor runs took 469.6 clock
+periods and 111,630 time points. model_curve at tt on 4f5aafe gives the model's steps as 0.13836 dB
+(fine) and 0.5744 dB (fast), and the error terms alone at 10 mV as -0.014 dB (offsets),
++0.033 dB (charge), -0.0001 dB (leakage) and -0.004 dB (sink ratio bend), +0.016 dB
+together. These are model figures with parameters from the extracted core.
+
 ## Control logic
 
 The logic bench (benches/logic_tb.sv, run by benches/logic.tcl) simulates julmon_ctrl
