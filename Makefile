@@ -69,9 +69,10 @@ test: all
 tcltest:
 	tclsh tests/all.tcl
 
-# one conversion at tt, with its code and nominal dB value
+# one conversion at tt, with its code and nominal dB value; its waveforms stay in build/demo
+# for make plots
 demo: all
-	signoff sim signoff/julmon.toml demo --corner tt
+	signoff sim signoff/julmon.toml demo --corner tt --out build/demo
 
 # net charge per pulse on vc; recorded, not a row
 charge:

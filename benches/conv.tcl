@@ -25,6 +25,11 @@ set reltol 5e-4
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
+# the demo also writes its waveforms, for the datasheet's plot
+if {$bench eq "demo"} {
+    set waveform demo_waveform.txt
+}
+
 link_logic
 
 # Preamp output at the latch's trip, for each held level: the whole core at this corner

@@ -1,5 +1,5 @@
 # Decks of the whole converter, shared by the conversion and model benches. They read the
-# globals root, limit and period.
+# globals root, limit and period, and waveform where a bench sets it.
 
 # input in millivolts for figure and run names, with p for the decimal point (46p4mv)
 proc label {vin} {
@@ -25,8 +25,20 @@ iref vdd ibias 10u
 cref ibias 0 1p}]"
 }
 
+# With the global waveform naming a file, a deck also saves clk and run and writes them
+# with pre, valid and vc into that file in its run folder, one time column first.
+proc waveform_lines {} {
+    global waveform
+    if {![info exists waveform] || $waveform eq ""} {
+        return {"" ""}
+    }
+    return [list " v(clk) v(run)" \
+        "set wr_singlescale\nset wr_vecnames\nwrdata $waveform v(clk) v(run) v(pre) v(valid) v(xcore.vc)\n"]
+}
+
 proc deck {vin mode high reltol {xtrtol 12} {step 10n}} {
     global env root limit period
+    lassign [waveform_lines] probes writes
     set fast [expr {$mode eq "fast" ? 1 : 0}]
     set stop [expr {($limit + 4) * $period}]
     set width [format %.4g [expr {$high - 2e-9}]]
@@ -79,7 +91,7 @@ aslow [d_valid] [valid_late] late
 
 .control
 save v(vddl) v(pre) v(valid) v(valid_late) v(over) v(under) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)
++ v(xcore.vc) v(xcore.vf) v(xcore.pre_p) v(xcore.pre_n) i(vdd) i(vddl)$probes
 stop when v(valid_late) > 0.5
 tran 10n $stop 0 $step uic
 let half = v(vddl)[0]/2
@@ -112,7 +124,7 @@ let t_first = t_pre + 248n
 meas tran vf_first find v(xcore.vf) at=$&t_first
 let t_end = time[length(time) - 1]
 print code t_end
-rusage all
+${writes}rusage all
 .endc
 .end
 }]
