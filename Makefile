@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all rtl synth layout plots flow test tcltest signoff demo charge crossings clean FORCE
+.PHONY: all rtl synth layout plots curves points flow test tcltest signoff demo charge crossings clean FORCE
 
 all: rtl synth layout
 
@@ -39,8 +39,44 @@ build/gds/drawn.stamp: layout/julmon_core.tcl layout/rhigh_layers.py
 	for cell in transducer_amp transducer_path; do $(PYTHON_EXE) layout/rhigh_layers.py build/gds/$$cell.gds || exit 1; done
 	touch $@
 
-# the layout picture in doc/, from the GDS just built
-plots: doc/core_layout.png
+# the layout picture and the datasheet's plots in doc/; the plots read the recorded runs and
+# the waveforms of make demo, and matplotlib is installed into build/venv
+PLOTS := doc/transfer_curve.png doc/calibrated_error.png doc/demo_decay.png
+DEMO_WAVEFORM := build/demo/spec/demo/tt/demo_waveform.txt
+MATPLOTLIB := matplotlib==3.10.9
+
+plots: doc/core_layout.png $(PLOTS)
+
+build/venv/plots.stamp:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet $(MATPLOTLIB)
+	touch $@
+
+$(PLOTS) &: doc/plots.py runs/model_curve.txt runs/transistor_points.txt build/venv/plots.stamp
+	@test -f $(DEMO_WAVEFORM) || { echo "$(DEMO_WAVEFORM) is missing; run make demo first"; exit 1; }
+	build/venv/bin/python doc/plots.py runs/model_curve.txt runs/transistor_points.txt $(DEMO_WAVEFORM) doc
+
+# the model's transfer curve at every corner (about a minute a corner), recorded
+curves: all
+	@mkdir -p runs build/curves
+	@set -o pipefail; commit=$$(git rev-parse --short HEAD); \
+	{ echo "# written by make curves at $$commit: signoff sim signoff/julmon.toml model_curve --corner CORNER"; \
+	for corner in $(CORNERS); do \
+		signoff sim signoff/julmon.toml model_curve --corner $$corner --out build/curves/$$corner \
+			> build/curves/$$corner.log 2>&1 || { echo "model_curve $$corner failed, see build/curves/$$corner.log" >&2; exit 1; }; \
+		log=build/curves/$$corner/spec/model_curve/$$corner/command.log; \
+		[ $$(grep -c '^curve ' $$log) -eq 42 ] || { echo "$$log holds no whole curve" >&2; exit 1; }; \
+		echo "corner $$corner"; \
+		grep -E '^(param_[a-z0-9_]+|step_(fine|fast)_db) = |^curve ' $$log; \
+	done; } > build/curves/model_curve.txt
+	mv build/curves/model_curve.txt runs/model_curve.txt
+
+# codes and counts of the transistor conversions of the last sign-off run in TREE, recorded
+TREE ?= .
+points:
+	@mkdir -p runs build
+	tclsh tools/points.tcl $(TREE) > build/transistor_points.txt
+	mv build/transistor_points.txt runs/transistor_points.txt
 
 doc/core_layout.png: layout/plot_layout.py build/gds/drawn.stamp
 	$(PYTHON_EXE) layout/plot_layout.py $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@ \
