@@ -8,6 +8,7 @@ through a voltage-to-current transducer, so after N pulses it holds U_N = xi^N U
 comparator stops the count at the first held voltage below the input, and the count
 N = ln(Uin/U0) / ln(xi) is the code. A mode pin selects fine steps (about 0.14 dB) or
 fast steps (about 0.57 dB).
+The user's reference, with pins, timing, every row's figures and the calibration, is doc/datasheet.md.
 
 The technique is charge accumulation with impulse feedback, after Z. Mychuda et al.,
 "Logarithmic ADC with Accumulation of Charge and Impulse Feedback – Construction,
