@@ -185,7 +185,7 @@ negative margin is a missed limit.
 | row | limit | tt | ss_cold | ff_hot | margin | view | run | status |
 |---|---|---|---|---|---|---|---|---|
 | function_typ, worst distance of seven codes from the best-fit line, fine | at most 1.0 dB | 0.0125 | | | 99% | extracted core | transfer | met |
-| function, codes from 100 mV to 10 mV over codes from 1.0 V to 100 mV, fine | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 | extracted core | conv_fine | met |
+| function, codes from 100 mV to 10 mV over codes from 1.0 V to 100 mV, fine | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 (8%) | extracted core | conv_fine | met |
 | error_10mv, calibrated error at 10 mV, worst quantisation phase, fine (dB) | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | extracted core | conv_fine | met |
 | step_fine, mean step from 1.0 V to 10 mV (dB) | at most 0.25 dB | 0.1386 | 0.0868 | 0.2341 | 6.4% | extracted core | conv_fine | met |
 | step_fast, mean step, worst of 249 and 251 ns (dB) | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | extracted core | conv_fast | met |
@@ -313,10 +313,11 @@ any of them.
   the preamp 32.0 uV and the 10 kohm source 33.4 uV. It is met at tt (58.3 uV) and
   ss_cold (41.0 uV). Three follower redesigns are recorded in notes/follower-noise.md.
 - The offset has a sigma of 2.876 mV over 30 samples at tt against 1.2 mV. Earlier runs
-  read 2.49 mV, with other mismatch draws since more devices with mismatch now precede the
-  core in the netlist. The transducer amplifier's offset dominates. A chopped amplifier gives 0.62 mV on the
-  schematic, but drawn it leaves 57.6 deg of phase margin at ff_hot and stops the
-  conversions on a time step, so it is not in the cells.
+  read 2.49 mV. The samples are most likely other draws because phase_gen now places more
+  devices with mismatch ahead of the core in the netlist. The transducer amplifier's
+  offset dominates. A chopped amplifier gives 0.62 mV on the schematic, but drawn it
+  leaves 57.6 deg of phase margin at ff_hot and stops the conversions on a time step, so
+  it is not in the cells (notes/transducer-amp-offset.md).
 - model_agree is listed as not built, because the model bench did not exist when the
   list was written. The model and its bench now exist, and the row waits for a CI run.
 - model_mismatch, a stretch row, waits for its model_mc bench to run in CI.
