@@ -65,7 +65,7 @@ The drawn cells acc_cell, transducer_amp and transducer_path, from the GDS of `m
 | vcm | in | analog | 0.5 V common level, bottom plate of the capacitor and return of the transducer's current |
 | u0 | in | analog | precharge reference, vcm + 1.12 V = 1.62 V |
 | ibias | in | analog | 10 uA reference current into the pin |
-| clk | in | vddl | 2 MHz conversion clock; the clk high time is the pulse width |
+| clk | in | vddl | 2 MHz conversion clock, whose high time sets the pulse width |
 | run | in | vddl | from julmon_ctrl, enables the pulses |
 | pre | in | vddl | from julmon_ctrl, closes SW0 for one clk-low half |
 | fast | in | vddl | from julmon_ctrl, selects the fast step |
@@ -80,7 +80,7 @@ The drawn cells acc_cell, transducer_amp and transducer_path, from the GDS of `m
 |---|---|---|
 | clk | in | 2 MHz clock, shared with julmon_core |
 | rst_n | in | asynchronous reset, active low |
-| mode | in | 1 selects fast steps; synchronised and taken at a precharge |
+| mode | in | 1 selects fast steps, synchronised and taken at a precharge |
 | cmp | in | decision from julmon_core |
 | pre, run, fast | out | to julmon_core |
 | code[9:0] | out | last result |
@@ -145,10 +145,10 @@ The diagram shows a conversion that ends with code 2:
 
 | edge | event |
 |---|---|
-| F0 | the previous result is on code with valid high; pre closes SW0 |
-| R0 | SW0 opens; the comparator decides on U0 (a trip here reads over range, code 0); pulse 1 |
-| F1, F2 | no trip read; the count rises to 1 and 2 |
-| R1, R2 | decisions on U1 and U2; U2 lies below vin and trips; pulses 2 and 3 |
+| F0 | the previous result is on code with valid high, and pre closes SW0 |
+| R0 | SW0 opens and the comparator decides on U0 (a trip here reads over range, code 0), then pulse 1 |
+| F1, F2 | no trip is read, so the count rises to 1 and then 2 |
+| R1, R2 | decisions on U1 and U2, of which U2 lies below vin and trips, then pulses 2 and 3 |
 | F3 | code = 2, valid high, run low, precharge of the next conversion |
 
 The pulse after the tripping decision does no harm, because the capacitor is precharged
@@ -293,11 +293,11 @@ that is used. With N_1V and N_100mV the codes read at the two points, a code N s
 
 relative to 1.0 V above vcm. tools/caldb.tcl carries this out. It reads records of the
 form `vin=VOLTS count=N`, one a line, and fails on a missing calibration point or a
-record it cannot read:
+record it cannot read. With the tt codes of conv_fine, code 296 reads -40.0 dB (10 mV):
 
     source tools/caldb.tcl
     set calibration [caldb::calibrate [caldb::parse "vin=1.0 count=8\nvin=0.1 count=152"]]
-    caldb::db_of $calibration 296    ;# -40.0, that is 10 mV
+    caldb::db_of $calibration 296
 
 Each mode needs its own pair of points. Because the step follows the R C product, which
 changes with temperature (rhigh at -2300 ppm/K), a calibration holds at the temperature
