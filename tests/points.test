@@ -7,6 +7,10 @@ set points_script [file join [file dirname [file normalize [info script]]] .. to
 proc points_tree {logs} {
     set tree [file join /tmp points_test_[pid]]
     file delete -force $tree
+    file mkdir [file join $tree build signoff julmon]
+    set file [open [file join $tree build signoff julmon report.json] w]
+    puts $file {{"version": "1.6c", "name": "julmon", "verdict": "OPEN"}}
+    close $file
     dict for {run text} $logs {
         set folder [file join $tree build signoff julmon spec $run]
         file mkdir $folder
@@ -75,6 +79,12 @@ test points-garbled-2 {a code without its count fails} -body {
     dict set logs transfer/tt "[fine_log 10mv 170.0]code_21p5mv = 130\n"
     exec tclsh $points_script [points_tree $logs]
 } -returnCodes error -match glob -result {*code without its count at 0.0215 V*}
+
+test points-missing-2 {a run without its report fails} -body {
+    set tree [points_tree [whole_run]]
+    file delete [file join $tree build signoff julmon report.json]
+    exec tclsh $points_script $tree
+} -returnCodes error -match glob -result {*report.json is missing*}
 
 file delete -force [file join /tmp points_test_[pid]]
 cleanupTests

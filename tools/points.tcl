@@ -56,9 +56,21 @@ proc read_log {path} {
     return $records
 }
 
-# the commit of the tree whose run is read
+# the commit of the tree whose run is read, and the run's signoff version and verdict
 if {[catch {exec git -C $tree rev-parse --short HEAD} commit]} {
     set commit unknown
+}
+set report [file join $tree build signoff julmon report.json]
+if {![file readable $report]} {
+    puts stderr "points: $report is missing"
+    exit 1
+}
+set file [open $report]
+set text [read $file]
+close $file
+if {![regexp {"version":\s*"([^"]+)"} $text -> version] || ![regexp {"verdict":\s*"([^"]+)"} $text -> verdict]} {
+    puts stderr "points: $report names no version or verdict"
+    exit 1
 }
 
 # every log is read before anything is printed, so a missing one leaves no partial record
@@ -97,7 +109,8 @@ dict for {bench setting} $runs {
     }
 }
 
-puts "# written by make points from build/signoff/julmon/spec of the tree at $commit"
+puts "# written by make points from the sign-off run in build/signoff/julmon of the tree at $commit"
+puts "# (signoff $version, verdict $verdict)"
 puts "# codes and unrounded counts of the transistor conversions, extracted acc_cell, transducer_amp"
 puts "# and transducer_path with the other cells from their schematics; err_db is the calibrated"
 puts "# error of the unrounded count against the same run's 1.0 V and 100 mV counts"
