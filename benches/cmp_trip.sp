@@ -22,6 +22,11 @@ cload cmp 0 5f
 * latch starts cleared
 .ic v(q)=0 v(qb)={vdd}
 
+* One mismatch sample stopped on a time step at the ideal source's bias node while the
+* latch resolved a near-balanced second decision; 1 Tohm to ground from every node lets
+* it through and moves no trip by more than the search's 0.5 uV step.
+.option rshunt=1e12
+
 .control
 save v(cmp) v(prep) v(pren)
 * cmp swings to vddl, at least 1.08 V
