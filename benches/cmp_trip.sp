@@ -24,7 +24,7 @@ cload cmp 0 5f
 
 * One mismatch sample stopped on a time step at the ideal source's bias node while the
 * latch resolved a near-balanced second decision; 1 Tohm to ground from every node lets
-* it through and moves no trip by more than the search's 0.5 uV step.
+* it through, with that sample's trip at 10 mV moved by 1 uV.
 .option rshunt=1e12
 
 .control
