@@ -76,6 +76,10 @@ First review
        the schematic. With the extracted acc_cell, transducer_amp and transducer_path,
        +0.276 dB at tt and +0.173 dB at ss_cold (single runs of conv_fine); every corner
        in the README's CI run.
+       The model bench prints each error term alone at 10 mV at its corner
+       (model_curve, err_10mv_offsets_db, _charge_db, _leakage_db and _bend_db), with
+       each parameter from a block run of the extracted core: -0.014, +0.033, -0.0001
+       and -0.004 dB at tt (``signoff sim`` on 4f5aafe, model figures).
    * - R6
      - serious
      - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
