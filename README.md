@@ -222,6 +222,15 @@ periods and 111,630 time points. model_curve at tt on 4f5aafe gives the model's 
 +0.033 dB (charge), -0.0001 dB (leakage) and -0.004 dB (sink ratio bend), +0.016 dB
 together. These are model figures with parameters from the extracted core.
 
+model_mc over its 30 fixed-seed samples at tt (`signoff sim signoff/julmon.toml model_mc
+--corner tt` on 25f840c) read a worst calibrated error from 30 mV to 1.0 V of 0.038 to
+1.067 dB, above 0.5 dB in 10 samples. The row is a stretch row, printed only. The
+transducer amplifier's offset (sigma 2.85 mV over the samples) and the sink ratio's bend
+at 10 mV (sigma 9%) set it, the same shares that keep the offset row unmet. Block runs of
+different decks draw their own mismatch, so a sample's comparator offset, noise and
+leakage come from other draws of those devices than its pulse and sink-ratio runs, which
+share one netlist of the whole core.
+
 ## Control logic
 
 The logic bench (benches/logic_tb.sv, run by benches/logic.tcl) simulates julmon_ctrl
@@ -359,6 +368,9 @@ further), and the other block benches signoff's default of 30 (each under a minu
 | `make test` | runs the tcltest suites and `signoff run` on every configuration in signoff/, side by side (what `.ci/run` calls) |
 | `make charge` | net charge per pulse on vc at every corner (about 9 minutes a corner), written to runs/charge.txt |
 | `make -j4 crossings` | each block's shortest bench at the four crossings of the ranges, written to runs/crossings.txt, failures too |
+| `make curves` | the model's transfer curve at the three corners (model_curve), written to runs/model_curve.txt |
+| `make points TREE=DIR` | the transistor codes of a finished sign-off run in DIR, written to runs/transistor_points.txt |
+| `make plots` | also the datasheet's plots from those two records and the demo's waveform (installs matplotlib into build/venv) |
 | `make flow` | julmon_ctrl through the stock OpenROAD flow into build/flow, with its route violations and slack |
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and Icarus
