@@ -115,8 +115,12 @@ The conversions at xtrtol 20 that ran through (conv_fine and conv_fast at tt, co
 
 ## Settings in use
 
-A larger trtol leaves the latch's decision less accurate before it stops runs: at xtrtol 20 the conversions at ff_hot trip outside the allowance, and a setting chosen corner by corner would put a different numerical error into each corner's figures. The conversions therefore keep xtrtol 12 with a 10 ns step at every corner, and the trip searches keep the former deck (13 runs of 0.31 us at reltol 1e-4, which has never stopped). What changed is the retry of a stopped conversion: trtol 7 with a 10 ns step at the same reltol of 5e-4, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period. The trapezoidal rule did not serve the offset bench either (notes/offset-bench-windows.md). The budget of 200 points a period at tt and 900,000 points in all is not met, and stands in signoff/pending with the best figures; no robust setting found here meets it, and a bench that cannot recover from a Newton failure (above) leaves only shorter steps.
+A larger trtol leaves the latch's decision less accurate before it stops runs: at xtrtol 20 the conversions at ff_hot trip outside the allowance, and a setting chosen corner by corner would put a different numerical error into each corner's figures. The conversions therefore keep xtrtol 12 with a 10 ns step at every corner, and the trip searches keep the former deck's tolerances (13 runs at reltol 1e-4, which have never stopped). What changed is the retry of a stopped conversion: trtol 7 with a 10 ns step at the same reltol of 5e-4, the settings of the former bench, which ran every CI conversion without a stop; the half reltol of the former retry cost 400 points a period. The trapezoidal rule did not serve the offset bench either (notes/offset-bench-windows.md). The budget of 200 points a period at tt and 900,000 points in all is not met, and stands in signoff/pending with the best figures; no robust setting found here meets it, and a bench that cannot recover from a Newton failure (above) leaves only shorter steps.
 
 Every conversion of a bench runs in its own ngspice process at once, and the points of a stopped run are counted with its retry's.
 
 The tolerance moves little. The first 120 us of the 10 mV fine conversion at tt (240 periods, ngspice on the deck that conv_fine wrote in CI) ends with vc at 25.9540 mV above vcm at xtrtol 12 and reltol 5e-4 (238 points a period), 25.9580 mV at xtrtol 7 (291) and 25.9635 mV at xtrtol 7 and reltol 1e-4 (502). The 9.5 uV between the first and the last is about 0.02 of a code at that level.
+
+## Shorter trip searches
+
+Each try of a trip search starts from an operating point that already holds the input step, so its clk edge need not wait 0.25 us. With the edge at 50 ns and each try 0.11 us long, the decks of the CI run of 630fd5f read the same input steps at 10 mV and 1.0 V at tt, ss_cold and ff_hot, and trip levels within 0.5 uV of preamp output of the former ones (ngspice by hand, six pairs). The simulated time of a search falls from 4.03 us to 1.43 us, about 63 clock periods for CI's 22 searches in place of 177, but the accepted points only by about 8% (2,819 against 3,079 for the 10 mV search at tt), because they gather about the decision. The bench now sums the simulated time that each run prints in place of a formula.
