@@ -502,7 +502,13 @@ were simulated from their extraction and the other cells from their schematics.
        sample within 0.10 mV. CI run of 630fd5f, after the second round: 34.1 minutes,
        14,813 s of user CPU time (about 123 minutes on two cores), 1,173,959 points
        (conversions 789,536 with the cheaper retries, trip searches 67,442, offset
-       316,981), 237.7 a period at tt; all three budgets unmet.
+       316,981), 237.7 a period at tt; all three budgets unmet. CI run of fd317f5,
+       with the model's benches and trip searches that decide 50 ns after their
+       operating point: 51.7 minutes, 21,063 s of user CPU time (about 176 minutes on
+       two cores), 4,430.8 clock periods and 1,279,870 points in the converter-level
+       runs (conversions 789,536, the model's conversions 111,630, trip searches
+       61,723 in 62.9 periods, offset 316,981), and 306 periods and 140,368 points in
+       the model's block runs; all three budgets unmet.
    * - X3
      - serious
      - transfer converted 1.0, 0.7, 0.5, 0.3, 0.2, 0.1 and 0.01 V, so function_typ fit

@@ -79,8 +79,8 @@ N + 1 clock periods from the start of its precharge to valid.
 ## Results
 
 Each figure below comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run`
-made on a clean clone of 630fd5f beside a read-only copy of shared/ (signoff 1.6c); the
-runs of b57b615 and 88c1e3a gave the same figures to the digits shown. Its
+made on a clean clone of fd317f5 beside a read-only copy of shared/ (signoff 1.6c); the
+runs of 630fd5f, b57b615 and 88c1e3a gave the same transistor figures to the digits shown. Its
 full table is in build/signoff/julmon/spec/table.md. Every converter bench (conv_fine,
 conv_fast, transfer, offset) simulates the extracted acc_cell, transducer_amp and
 transducer_path (capacitance only) with the other cells from their schematics; the block
@@ -101,12 +101,13 @@ limit. Unmet rows stand in signoff/pending with their reasons.
 | cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
 | offset, sigma of 30 samples | at most 1.2 mV | 2.876 | | | | offset | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
-| model_agree, model_mismatch | | | | | | model, model_mc | not built |
-| model_step_fine, model's mean step | 0.133 to 0.146 dB | 0.1384 | | | | model_curve | met in signoff sim, not yet in a CI run |
-| model_step_fast, model's mean step | 0.563 to 0.584 dB | 0.5744 | | | | model_curve | met in signoff sim, not yet in a CI run |
-| logic_bench, failed checks | at most 0 | 0 | | | | logic | met in signoff sim, not yet in a CI run |
-| logic_reset, unknown outputs | at most 0 | 0 | | | | logic | met in signoff sim, not yet in a CI run |
-| flow_routed and slack rows | | | | | | flow | met in signoff sim, below |
+| model_agree, model against transistors | at most 2 codes | 0 | | | | model | met, model with the extracted core |
+| model_mismatch, worst of 30 samples (stretch) | at most 0.5 dB | 1.067 | | | | model_mc | missed, printed only |
+| model_step_fine, model's mean step | 0.133 to 0.146 dB | 0.13835 | | | | model_curve | met |
+| model_step_fast, model's mean step | 0.563 to 0.584 dB | 0.57438 | | | | model_curve | met |
+| logic_bench, failed checks | at most 0 | 0 | | | | logic | met |
+| logic_reset, unknown outputs | at most 0 | 0 | | | | logic | met |
+| flow_routed and slack rows | | | | | | flow | met, below |
 
 transfer converts seven inputs evenly spaced in log from 1.0 V to 10 mV (1.0, 0.464,
 0.215, 0.1, 0.0464, 0.0215 and 0.01 V) and prints each input's calibrated error from its
@@ -142,8 +143,8 @@ resistor string netlisted and drawn alike at a full segment's length (6.3 um for
 On a patched copy with the layout remade, `signoff run signoff/transducer_path.toml` passes
 DRC and LVS with path_ratio_fine at 0.2004 to 0.2007 (0.2004 to 0.2008 unpatched), and
 model_curve at tt reads a fine step of 0.1270 dB, below its window, with the fast step
-unchanged at 0.5744 dB. The faults check of julmon.toml has not run yet, because it is part
-of the whole converter run.
+unchanged at 0.5744 dB. The faults check of julmon.toml in the CI run of fd317f5 caught
+both of its faults, this one and the logic fault below.
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
 signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core. The
@@ -266,7 +267,7 @@ starting with FAIL.
 
 `signoff sim signoff/julmon.toml logic --corner tt` ran 375 conversions (about 69,000
 clock periods) with failures = 0 and unknown_outputs = 0. These are figures of the model
-with the RTL of julmon_ctrl, and the bench has not yet run in CI.
+with the RTL of julmon_ctrl; the CI run of fd317f5 read the same two figures.
 
 The planted logic fault (tests/faults/limit_one_late.patch) compares the count limit one
 count late, so a conversion below range makes one decision too many. Applied to a copy of
@@ -304,9 +305,9 @@ at 48% utilisation.
 | setup_slack_fast_ns | 148.35 | setup_fast |
 | hold_slack_fast_ns | 0.1215 | hold_fast |
 
-These figures come from `signoff sim signoff/julmon.toml flow --corner tt` on cf92302 and
-are from the extracted layout (the routed design with OpenRCX parasitics). The run took
-80 s of wall time and 71 s of user CPU time beside a load average of 4 to 6 on eight
+These figures come from `signoff sim signoff/julmon.toml flow --corner tt` on cf92302, and
+the CI run of fd317f5 read the same; they are from the extracted layout (the routed design
+with OpenRCX parasitics). The run on cf92302 took 80 s of wall time and 71 s of user CPU time beside a load average of 4 to 6 on eight
 cores, and `make flow` read the same figures in 86 s. At both corners the worst setup slack is
 the recovery of rst_n at a falling edge, with cmp into the counter close behind, and the
 worst hold path runs from the mode synchroniser into fast. The flow's extraction has one
@@ -314,14 +315,15 @@ set of rules, so both corners time the same parasitics.
 
 ## CI cost
 
-`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 630fd5f,
-beside a read-only copy of shared/, on this machine's eight cores, took 34.1 minutes of
-wall time and 14,813 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
-three drawn cells SIGNOFF PASS). On two cores that CPU time alone is about 123 minutes,
-over the 120 minutes CI has, and CI has not been run on a two-core machine; this stands
-in signoff/pending as ci_two_cores. The runs of b57b615 and 88c1e3a, with the same
-simulations but for the two retries below, took 12,782 s and 13,140 s of user CPU time on
-the same machine, so the CPU time of one run varies by about 15%.
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of fd317f5,
+beside a read-only copy of shared/, on this machine's eight cores, took 51.7 minutes of
+wall time and 21,063 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
+three drawn cells SIGNOFF PASS, every planted fault caught). The model's benches added
+about 6,000 s of CPU time to the 14,813 s of the run of 630fd5f before them. On two cores
+that CPU time alone is about 176 minutes, over the 120 minutes CI has, and CI has not been
+run on a two-core machine; this stands in signoff/pending as ci_two_cores. The CPU time of
+one run varies by about 15% on this machine (12,782 s and 13,140 s for b57b615 and 88c1e3a
+with the same simulations).
 
 The four configurations run side by side, and every conversion and trip search of a
 converter bench runs in its own ngspice process at once. The converter-level runs of that
@@ -330,33 +332,45 @@ CI took these counts (ngspice's `rusage all`, as the benches print them):
 | runs | clock periods | accepted time points | points a period |
 |---|---|---|---|
 | conversions of conv_fine, conv_fast and transfer | 3,112.2 | 789,536 | 253.7 |
-| trip searches of the same benches | 177.3 | 67,442 | 380.4 |
+| trip searches of the same benches | 62.9 | 61,723 | 981.3 |
 | offset, 30 samples | 786.1 | 316,981 | 403.2 |
-| all | 4,075.6 | 1,173,959 | 288.0 |
+| the model's three transistor conversions at tt | 469.6 | 111,630 | 237.7 |
+| all | 4,430.8 | 1,279,870 | 288.9 |
+
+The converter-level runs stay within the 4,500 clock periods that the model's conversions
+were allowed. The model's block runs come on top: four or two pulse runs of the whole core
+(4.5 periods each) for model, model_curve and each of model_mc's 30 samples, 306 periods
+and 140,368 points in all, which would bring the count to 4,736.8 periods.
 
 A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_cold and
-241.8 at ff_hot), and 237.8 in transfer. Two of conv_fast's twelve conversions (10 mV at
-tt with 249 ns and at ss_cold with 251 ns) stopped on a time step, as they did in the
-earlier runs, and were run again at trtol 7 and the same reltol; their points count with
-the stopped runs', so conv_fast read 370.2 points a period at tt. In the run of b57b615
-the retries ran at half the reltol and cost 6,000 and 10,000 points more. The totals are over the
-900,000 points of the budget before the model's conversions are added, and a period at tt
-is over 200; both stand in signoff/pending (time_points, ci_time_points), and
-notes/converter-time-points.md and notes/offset-bench-windows.md record the settings
-tried: a larger trtol and step stopped conversions at ss_cold and left a conversion's
-latch outside its trip allowance at ff_hot, and the trapezoidal rule on the offset deck
-stopped a sample or moved its nominal figure by 60 uV. The totals were summed from the
-build folder of that run with
+241.8 at ff_hot), 237.8 in transfer and 237.7 in the model bench. Two of conv_fast's
+twelve conversions (10 mV at tt with 249 ns and at ss_cold with 251 ns) stopped on a time
+step, as in every run since b57b615, and were run again at trtol 7 and the same reltol;
+their points count with the stopped runs', so conv_fast read 370.2 points a period at tt.
+A trip search decides 50 ns after its operating point, which holds the input step
+already, so it simulates 1.43 us in place of 4.03 us, but its points gather about the
+decision and fell only from 67,442 to 61,723 (notes/converter-time-points.md). The totals
+are over the 900,000 points of the budget, and a period at tt is over 200; both stand in
+signoff/pending (time_points, ci_time_points), and notes/converter-time-points.md and
+notes/offset-bench-windows.md record the settings tried: a larger trtol and step stopped
+conversions at ss_cold and left a conversion's latch outside its trip allowance at ff_hot,
+and the trapezoidal rule on the offset deck stopped a sample or moved its nominal figure by
+60 uV. The totals were summed from the build folder of that run with
 
-    grep -ahE '^(periods_total|points_total|trip_periods|trip_points|periods|points) = ' \
-        build/signoff/julmon/spec/conv_*/*/command.log build/signoff/julmon/spec/transfer/*/command.log \
+    grep -ahE '^(periods_total|points_total|trip_periods|trip_points|periods|points|block_periods|block_points) = ' \
+        build/signoff/julmon/spec/{conv_fine,conv_fast,transfer,model,model_curve,model_mc}/*/command.log \
         build/signoff/julmon/spec/offset/*/run.log | awk '{sum[$1] += $3} END {for (n in sum) print n, sum[n]}'
 
+which gives periods and points of the conversions with the model's (periods_total,
+points_total), of the trip searches, of the offset samples and of the model's block runs
+under their own names.
+
 Every bench has a time-out of at least twice its time in that run, with the machine full
-(from the start and end times of each bench's files): conv_fine 90 minutes (33 at
-ss_cold), conv_fast 60 (25 at ss_cold, one retry included), transfer 120 (27),
-charge_10mv 40 (11 to 13 a corner), charge 60 (past 20 minutes beside a CI run, not timed
-further), and the other block benches signoff's default of 30 (each under a minute).
+(from the start and end times of each bench's files): conv_fine 100 minutes (44 at
+ss_cold), conv_fast 60 (27 at ss_cold, one retry included), transfer 120 (29), model 60
+(19), flow 10 (2.2), charge_10mv 40 (12 to 14 a corner), charge 60
+(past 20 minutes beside a CI run, not timed further), and the other benches signoff's
+default of 30 (each model_mc sample under 2 minutes, every block bench under a minute).
 
 ## Use
 

@@ -168,8 +168,9 @@ input. The run starts from vc at 10 mV, so the plot begins at the first precharg
 
 ## Characteristics
 
-Every figure in this section comes from the sign-off run that CI made on 630fd5f
-(signoff 1.6c) unless the run column says otherwise.
+Every figure in this section comes from the sign-off run that CI made on fd317f5
+(signoff 1.6c) unless the run column says otherwise. The transistor figures are the same
+to the digits shown as in the run of 630fd5f before the model's benches.
 The view is the circuit that the figure was simulated on:
 
 | view | meaning |
@@ -196,13 +197,13 @@ negative margin is a missed limit.
 | pm_follower, phase margin with real loads (deg) | at least 60 deg | 85.3 | 105.5 | 70.9 | 18% | extracted core | stab_follower | met |
 | pm_transducer, worst over operating points and modes (deg) | at least 60 deg | 67.6 | 73.2 | 62.1 | 3.5% | extracted core | stab_transducer | met |
 | idd_fine, supply current converting 10 mV, fine (uA) | at most 250 uA | 197.6 | | | 21% | extracted core | conv_fine | met |
-| logic_bench, failed checks | at most 0 | 0 | | | | model | logic, `signoff sim` | met, not yet in a CI run |
-| logic_reset, outputs unknown after reset | at most 0 | 0 | | | | model | logic, `signoff sim` | met, not yet in a CI run |
-| flow_routed, violations after routing | at most 0 | 0 | | | | extracted layout | flow, `signoff sim` on cf92302 | met, not yet in a CI run |
-| setup_slow, 1.08 V 125 C, 5% derate (ns) | at least 0 | 147.48 | | | | extracted layout | flow, `signoff sim` on cf92302 | met, not yet in a CI run |
-| hold_slow (ns) | at least 0 | 0.3675 | | | | extracted layout | flow, `signoff sim` on cf92302 | met, not yet in a CI run |
-| setup_fast, 1.32 V -40 C, 5% derate (ns) | at least 0 | 148.35 | | | | extracted layout | flow, `signoff sim` on cf92302 | met, not yet in a CI run |
-| hold_fast (ns) | at least 0 | 0.1215 | | | | extracted layout | flow, `signoff sim` on cf92302 | met, not yet in a CI run |
+| logic_bench, failed checks | at most 0 | 0 | | | | model | logic | met |
+| logic_reset, outputs unknown after reset | at most 0 | 0 | | | | model | logic | met |
+| flow_routed, violations after routing | at most 0 | 0 | | | | extracted layout | flow | met |
+| setup_slow, 1.08 V 125 C, 5% derate (ns) | at least 0 | 147.48 | | | | extracted layout | flow | met |
+| hold_slow (ns) | at least 0 | 0.3675 | | | | extracted layout | flow | met |
+| setup_fast, 1.32 V -40 C, 5% derate (ns) | at least 0 | 148.35 | | | | extracted layout | flow | met |
+| hold_fast (ns) | at least 0 | 0.1215 | | | | extracted layout | flow | met |
 
 function_typ, offset and idd_fine are judged at tt alone, and the logic and flow rows
 run once with no corner (the flow times its own slow and fast Liberty corners). signoff
@@ -213,13 +214,15 @@ analysis. The offset row's samples are mismatch draws of the whole converter.
 
 ### Model rows
 
-These two rows are not yet measured in a CI run. Their figures are to be filled in from
-the first CI run that holds them.
+The model bench takes the model's parameters from block runs of the extracted core at tt
+and runs the three transistor conversions of conv_fine beside them; model_mc repeats the
+fine-mode block runs for each of 30 fixed-seed mismatch samples. model_mismatch is a
+stretch row, printed only.
 
 | row | limit | tt | ss_cold | ff_hot | view | run | status |
 |---|---|---|---|---|---|---|---|
-| model_agree, model against transistors at 1.0 V, 100 mV and 10 mV, fine (codes) | at most 2 codes | to be measured in CI | | | model and extracted core | model | not measured |
-| model_mismatch, worst calibrated error from 30 mV to 1.0 V under mismatch, stretch (dB) | at most 0.5 dB | to be measured in CI | | | model | model_mc | not measured |
+| model_agree, model against transistors at 1.0 V, 100 mV and 10 mV, fine (codes) | at most 2 codes | 0 | | | model and extracted core | model | met, codes 8, 152 and 296 from both |
+| model_mismatch, worst calibrated error from 30 mV to 1.0 V under mismatch, stretch (dB) | at most 0.5 dB | 1.067 (0.038 to 1.067 over 30 samples, 10 above 0.5) | | | model | model_mc | missed, stretch |
 
 ### Rows of the design
 
@@ -245,7 +248,7 @@ with the extracted acc_cell.
 The lines are the model's codes at 21 inputs from 10 mV to 1.0 V in each mode, from
 `make curves` on 322a3af (runs/model_curve.txt). The model takes its parameters from block
 runs with the extracted core at the same corner. The points are the transistor codes of
-the CI run of 630fd5f with the extracted core (runs/transistor_points.txt): conv_fine at
+the CI run of fd317f5 with the extracted core (runs/transistor_points.txt): conv_fine at
 1.0 V, 100 mV and 10 mV at every corner, transfer at seven inputs at tt, and conv_fast at
 1.0 V and 10 mV with clk high times of 249 and 251 ns. The step varies by a factor of 2.7
 over the corners, mostly with the R C product of rhigh and cap_cmim, so the codes differ
@@ -257,8 +260,8 @@ widely between parts and temperatures until they are calibrated.
 | ss_cold | 0.0867 | 0.3593 | 12, 242, 473 | 12, 242, 472 |
 | ff_hot | 0.2336 | 0.9721 | 5, 90, 176 | 5, 90, 176 |
 
-The model and transistor codes in this table come from different runs and commits. The
-model_agree row, which compares them within one run, is not yet measured.
+The model codes in this table come from `make curves` on 322a3af and the transistor codes
+from the CI run of fd317f5. The model_agree row compares them within one run at tt.
 
 ![Calibrated error](calibrated_error.png)
 
@@ -273,7 +276,7 @@ and the error_10mv row above is the worst case of that over every quantisation p
 ## Supply current
 
 The current is the mean of vdd and vddl together over a 10 mV conversion, from the start
-of the precharge to valid, with the extracted core in the CI run of 630fd5f. Only the fine
+of the precharge to valid, with the extracted core in the CI run of fd317f5. Only the fine
 figure at tt is a row of the specification.
 
 | mode | tt | ss_cold | ff_hot | unit |
@@ -318,10 +321,9 @@ any of them.
   offset dominates. A chopped amplifier gives 0.62 mV on the schematic, but drawn it
   leaves 57.6 deg of phase margin at ff_hot and stops the conversions on a time step, so
   it is not in the cells (notes/transducer-amp-offset.md).
-- model_agree is listed as not built, because the model bench did not exist when the
-  list was written. The model and its bench now exist, and the row waits for a CI run.
-- model_mismatch, a stretch row, waits for its model_mc bench to run in CI.
-- No planted circuit fault yet moves a figure of the model.
+- model_mismatch, a stretch row that gates nothing, reads 1.067 dB in its worst sample
+  against 0.5 dB, and 10 of the 30 samples exceed 0.5 dB. The transducer amplifier's
+  offset and the sink ratio's mismatch, below, set it.
 - The transducer's fine sink ratio rises 0.69% from 1.12 V to 10 mV at ff_hot, from sink
   leakage at 85 C, against a budget of 0.2% (-0.17% at tt, -0.19% at ss_cold).
 - The transducer lags by 0.24 us at tt, 0.26 us at ss_cold and 0.36 us at ff_hot at
@@ -335,14 +337,13 @@ any of them.
 - The equivalent offset without mismatch is 0.101 mV at tt, 0.047 mV at ss_cold and
   0.277 mV at ff_hot, against a budget of 0.1 mV.
 - A converter clock period costs 237.7 accepted time points at tt in conv_fine against a
-  budget of 200, and the converter-level runs of CI take 1,173,959 points against 900,000
-  before the model's conversions are added.
-- The whole of CI took 14,813 s of user CPU time on eight cores, about 123 minutes on two
+  budget of 200, and the converter-level runs of CI take 1,279,870 points against 900,000,
+  the model's conversions included, in 4,430.8 clock periods.
+- The whole of CI took 21,063 s of user CPU time on eight cores, about 176 minutes on two
   cores against 120. CI has not been run on a two-core machine.
 - At the crossings of the ranges, cmp_noise reads 85.9, 61.7 and 89.5 uV at ff 3.0 V 85 C,
   ff wcs 3.0 V -40 C and ss bcs 3.6 V 85 C against 60 uV. Every block works there and
   every other row of the configuration is met (runs/crossings.txt).
-- This datasheet leaves the model rows to be measured in CI.
 
 The budgets above are the project's shares of the specification's rows. The error at
 10 mV, which they feed, is met at every corner on the nominal design.
