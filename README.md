@@ -318,7 +318,9 @@ set of rules, so both corners time the same parasitics.
 `HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of fd317f5,
 beside a read-only copy of shared/, on this machine's eight cores, took 51.7 minutes of
 wall time and 21,063 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
-three drawn cells SIGNOFF PASS, every planted fault caught). The model's benches added
+three drawn cells SIGNOFF PASS, every planted fault caught). The same command on a clean
+clone of 969b30e, which changes only documents, records and conv_fine's time-out, gave the
+same verdicts, table and counts in 50.1 minutes and 20,500 s of user CPU time. The model's benches added
 about 6,000 s of CPU time to the 14,813 s of the run of 630fd5f before them. On two cores
 that CPU time alone is about 176 minutes, over the 120 minutes CI has, and CI has not been
 run on a two-core machine; this stands in signoff/pending as ci_two_cores. The CPU time of
