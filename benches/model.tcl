@@ -55,6 +55,8 @@ meas tran isink avg i(vheld) from=0.9u to=1u
 meas tran ires avg i(vvcm) from=0.9u to=1u
 let ratio_${mode}_$level = -isink / ires
 print ratio_${mode}_$level
+let ratio_time = ratio_time + time[length(time) - 1]
+rusage all
 }]
         }
     }
@@ -74,7 +76,8 @@ vheld xcore.vc 0 {held}
 
 .control
 save vheld#branch vvcm#branch
-${analyses}rusage all
+let ratio_time = 0
+${analyses}print ratio_time
 .endc
 .end
 }]
@@ -113,7 +116,8 @@ meas tran u3 find held at=1.745u
 meas tran u4 find held at=2.245u
 meas tran vos_follower find follower at=2.245u
 meas tran vos_transducer find transducer at=2.245u
-print u0 u1 u2 u3 u4 vos_follower vos_transducer
+let t_end = time[length(time) - 1]
+print u0 u1 u2 u3 u4 vos_follower vos_transducer t_end
 rusage all
 .endc
 .end
@@ -176,11 +180,27 @@ param VN_COMPARATOR [expr {[block cmp_noise vn_uv] * 1e-6}] "cmp_noise: follower
 param I_LEAK [expr {-[block leak leak_10mv_pa] * 1e-12}] "leak: current out of vc at 10 mV, pause"
 
 set drive [expr {[dict get $params VOS_FOLLOWER] - [dict get $params VOS_TRANSDUCER]}]
-set block_points 0
+
+# the whole core's block runs, counted as the converter runs are; the ratio run resets
+# its counts at each point, so its log's counts are summed
+proc logged_points {name} {
+    global folder
+    set file [open [file join $folder $name.log]]
+    set points 0
+    foreach line [split [read $file] \n] {
+        if {[spicerun::rusage_line $line kind number] && $kind eq "accepted"} {
+            incr points $number
+        }
+    }
+    close $file
+    return $points
+}
+set block_periods [expr {[block ratio ratio_time] / $period}]
+set block_points [logged_points ratio]
 foreach mode $modes {
     set key [string toupper $mode]
     set top [dict get $block pulses_${mode}_1v12]
-    need $top {u1 u4 vos_follower vos_transducer accepted_points} pulses_${mode}_1v12
+    need $top {u1 u4 vos_follower vos_transducer t_end accepted_points} pulses_${mode}_1v12
     set top_drive [expr {[dict get $top vos_follower] - [dict get $top vos_transducer]}]
     set xi [expr {pow(([dict get $top u4] + $top_drive) / ([dict get $top u1] + $top_drive), 1.0 / 3.0)}]
     param XI_$key $xi "pulses_${mode}_1v12: ratio of the last three of four pulses from 1.12 V"
@@ -193,7 +213,7 @@ foreach mode $modes {
 
     # charge a pulse: what the pulses from 10 mV leave beyond the decay
     set low [dict get $block pulses_${mode}_10m]
-    need $low {u1 u2 u3 u4 accepted_points} pulses_${mode}_10m
+    need $low {u1 u2 u3 u4 t_end accepted_points} pulses_${mode}_10m
     set xi_low [expr {pow($xi, [dict get $params BEND_${key}_10M])}]
     set residual 0.0
     foreach {before after} {u1 u2 u2 u3 u3 u4} {
@@ -205,6 +225,7 @@ foreach mode $modes {
         "pulses_${mode}_10m: last three of four pulses from 10 mV beyond the decay, leakage added back"
     incr block_points [dict get $top accepted_points]
     incr block_points [dict get $low accepted_points]
+    set block_periods [expr {$block_periods + ([dict get $top t_end] + [dict get $low t_end]) / $period}]
 }
 set seed 1
 if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
@@ -216,7 +237,7 @@ dict for {name value} $params {
     puts [format "param_%s = %.8g" [string tolower $name] $value]
     puts stderr [format "model: %-15s %.8g  %s" $name $value [dict get $sources $name]]
 }
-puts [format "block_periods = %.1f" [expr {[llength $modes] * 2 * 2.25e-6 / $period}]]
+puts [format "block_periods = %.1f" $block_periods]
 puts [format "block_points = %d" $block_points]
 
 # the model in Icarus, one conversion a line of the inputs file

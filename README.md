@@ -340,9 +340,14 @@ CI took these counts (ngspice's `rusage all`, as the benches print them):
 | all | 4,430.8 | 1,279,870 | 288.9 |
 
 The converter-level runs stay within the 4,500 clock periods that the model's conversions
-were allowed. The model's block runs come on top: four or two pulse runs of the whole core
-(4.5 periods each) for model, model_curve and each of model_mc's 30 samples, 306 periods
-and 140,368 points in all, which would bring the count to 4,736.8 periods.
+were allowed. The model's block runs of the whole core come on top: pulse runs of 4.5
+periods and a sink-ratio run of 1 us a point, for model, model_curve and each of model_mc's
+30 samples. That CI run counted only their pulse runs (306 periods and 140,368 points).
+With the ratio runs, `signoff sim` after it read 30.0 periods and 10,409 points for
+model_curve at tt and 15.0 periods and about 5,200 points for a model_mc sample, so the
+block runs of CI come to 510 periods and about 177,000 points, and the count with them to
+about 4,941 periods. The whole of CI was not run again after that change of count
+(notes/model-block-runs.md).
 
 A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_cold and
 241.8 at ff_hot), 237.8 in transfer and 237.7 in the model bench. Two of conv_fast's
