@@ -38,7 +38,8 @@ link_logic
 # ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
 # One decision a try, 50 ns after the operating point, which already holds the input step;
 # the step is bisected from +-4 mV over 12 tries, to 2 uV at the input. A clk edge at
-# 0.25 us read the same steps and levels within 0.5 uV of preamp output at each corner.
+# 0.25 us read the same steps, and levels within 0.5 uV of preamp output, at 10 mV and
+# 1.0 V in fine mode at each corner.
 proc trip_deck {level mode} {
     global env root
     set fast [expr {$mode eq "fast" ? 1 : 0}]
