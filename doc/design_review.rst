@@ -508,8 +508,8 @@ were simulated from their extraction and the other cells from their schematics.
        two cores), 4,430.8 clock periods and 1,279,870 points in the converter-level
        runs (conversions 789,536, the model's conversions 111,630, trip searches
        61,723 in 62.9 periods, offset 316,981), and 306 periods and 140,368 points in
-       the model's pulse runs (about 510 periods and 177,000 points with its sink-ratio
-       runs, ``signoff sim`` after that run); all three budgets unmet.
+       the model's pulse runs (510 periods and 176,806 points with its sink-ratio
+       runs, CI run of e23fa73); all three budgets unmet.
    * - X3
      - serious
      - transfer converted 1.0, 0.7, 0.5, 0.3, 0.2, 0.1 and 0.01 V, so function_typ fit

@@ -343,10 +343,9 @@ The converter-level runs stay within the 4,500 clock periods that the model's co
 were allowed. The model's block runs of the whole core come on top: pulse runs of 4.5
 periods and a sink-ratio run of 1 us a point, for model, model_curve and each of model_mc's
 30 samples. That CI run counted only their pulse runs (306 periods and 140,368 points).
-With the ratio runs, `signoff sim` after it read 30.0 periods and 10,409 points for
-model_curve at tt and 15.0 periods and about 5,200 points for a model_mc sample, so the
-block runs of CI come to 510 periods and about 177,000 points, and the count with them to
-about 4,941 periods. The whole of CI was not run again after that change of count
+The CI run of e23fa73, whose model bench counts the ratio runs too, read 510 periods and
+176,806 points for the block runs, which bring the count to 4,940.8 periods, with the same
+verdicts, table and other counts in 48.0 minutes and 19,612 s of user CPU time
 (notes/model-block-runs.md).
 
 A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_cold and
