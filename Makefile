@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all rtl synth layout plots curves points flow test tcltest signoff demo charge crossings clean FORCE
+.PHONY: all rtl synth layout plots curves offset sample points flow test tcltest signoff demo charge crossings clean FORCE
 
 all: rtl synth layout
 
@@ -70,6 +70,40 @@ curves: all
 		grep -E '^(param_[a-z0-9_]+|step_(fine|fast)_db) = |^curve ' $$log; \
 	done; } > build/curves/model_curve.txt
 	mv build/curves/model_curve.txt runs/model_curve.txt
+
+# the offset bench's fixed-seed samples at tt (10 to 20 minutes on four cores), recorded
+offset: all
+	@mkdir -p runs build
+	@set -o pipefail; commit=$$(git rev-parse --short HEAD); \
+	signoff sim signoff/julmon.toml offset --corner tt --samples 30 --out build/offset -j 4 \
+		> build/offset.log 2>&1 || { echo "offset failed, see build/offset.log" >&2; exit 1; }; \
+	{ echo "# written by make offset at $$commit: signoff sim signoff/julmon.toml offset --corner tt --samples 30"; \
+	for sample in $$(seq 30); do \
+		log=build/offset/spec/offset/tt_sample_$$sample/run.log; \
+		awk -v sample=$$sample '/^(vos_mv|shift_mv|threshold_mv) = / { value[$$1] = $$3 } \
+			END { if (!("vos_mv" in value) || !("shift_mv" in value) || !("threshold_mv" in value)) exit 1; \
+			printf "sample %d vos_mv=%s shift_mv=%s threshold_mv=%s\n", sample, \
+				value["vos_mv"], value["shift_mv"], value["threshold_mv"] }' $$log \
+			|| { echo "$$log holds no whole set of figures" >&2; exit 1; }; \
+	done; } > build/offset.txt
+	mv build/offset.txt runs/offset.txt
+
+# two named fixed-seed mismatch samples converted at tt beside their model, recorded
+# (about 20 minutes on eight cores)
+SAMPLES ?= 3 29
+sample: all
+	@mkdir -p runs build
+	@set -o pipefail; commit=$$(git rev-parse --short HEAD); \
+	SAMPLES="$(SAMPLES)" signoff sim benches/sample.toml sample --corner tt --samples 2 --out build/sample \
+		> build/sample.log 2>&1 || { echo "sample failed, see build/sample.log" >&2; exit 1; }; \
+	{ echo "# written by make sample at $$commit: SAMPLES=\"$(SAMPLES)\" signoff sim benches/sample.toml sample --corner tt --samples 2"; \
+	for run in 1 2; do \
+		log=build/sample/spec/sample/tt_sample_$$run/command.log; \
+		grep -E '^(sample|code_[0-9p]+mv|model_code_[0-9p]+mv|count_[0-9p]+mv|model_count_[0-9p]+mv|err_10mv_(cont|code)_db|model_err_10mv_db|vos_mv|param_[a-z0-9_]+) = ' $$log \
+			|| { echo "$$log holds no figures" >&2; exit 1; }; \
+		grep -q '^model_err_10mv_db = ' $$log || { echo "$$log holds no model error" >&2; exit 1; }; \
+	done; } > build/sample.txt
+	mv build/sample.txt runs/sample.txt
 
 # codes and counts of the transistor conversions of the last sign-off run in TREE, recorded
 TREE ?= .

@@ -1,17 +1,18 @@
 #!/usr/bin/env tclsh
-# usage: conv.tcl conv_fine|conv_fast|transfer|demo
+# usage: conv.tcl conv_fine|conv_fast|demo|sample
 
 source [file join [file dirname [file normalize [info script]]] .. tools caldb.tcl]
 source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
 source [file join [file dirname [file normalize [info script]]] convdeck.tcl]
+source [file join [file dirname [file normalize [info script]]] blockruns.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 # mode, inputs above vcm, clk high times (the interface allows 249 to 251 ns)
 set benches {
     conv_fine {fine {1.0 0.1 0.01} {250e-9}}
     conv_fast {fast {1.0 0.01} {249e-9 251e-9}}
-    transfer  {fine {1.0 0.464 0.215 0.1 0.0464 0.0215 0.01} {250e-9}}
     demo      {fine {0.1} {250e-9}}
+    sample    {fine {1.0 0.1 0.01} {250e-9}}
 }
 set bench [lindex $argv 0]
 if {![dict exists $benches $bench]} {
@@ -25,6 +26,47 @@ set reltol 5e-4
 set limit [expr {$mode eq "fine" ? 640 : 160}]
 set folder $env(SIGNOFF_DIR)
 
+# At tt the fine conversions cover the transfer curve, and the model of the same corner
+# is held to them, so that no other bench converts these inputs again.
+set curve_inputs {1.0 0.464 0.215 0.1 0.0464 0.0215 0.01}
+set agree_inputs {1.0 0.1 0.01}
+set with_model 0
+if {$bench eq "conv_fine" && $env(SIGNOFF_CORNER) eq "tt"} {
+    set inputs $curve_inputs
+    set with_model 1
+}
+
+# The sample bench converts named fixed-seed mismatch samples beside their model, one a
+# run: the run of signoff's sample k converts the k-th of SAMPLES. It takes that run's
+# header with the named sample's seed in place of its own, so every deck draws the part
+# that the mismatch bench's sample of that number draws.
+if {$bench eq "sample"} {
+    if {![info exists env(SIGNOFF_SEED)] || ![string is integer -strict $env(SIGNOFF_SEED)]} {
+        puts stderr "conv: the sample bench needs a sampled run (signoff sim ... --samples 2)"
+        exit 2
+    }
+    set samples [expr {[info exists env(SAMPLES)] ? $env(SAMPLES) : {3 4}}]
+    set sample [lindex $samples [expr {$env(SIGNOFF_SEED) - 1}]]
+    if {![string is integer -strict $sample] || $sample < 1} {
+        puts stderr "conv: SAMPLES ($samples) names no sample for run $env(SIGNOFF_SEED)"
+        exit 2
+    }
+    set file [open $env(SIGNOFF_HEADER)]
+    set header [read $file]
+    close $file
+    if {[regsub -all -line {^(\.option seed=)\d+(\s)} $header "\\1$sample\\2" header] != 1} {
+        puts stderr "conv: $env(SIGNOFF_HEADER) holds no single .option seed line"
+        exit 2
+    }
+    set env(SIGNOFF_HEADER) [file join $folder sample_header.spice]
+    set env(SIGNOFF_SEED) $sample
+    set file [open $env(SIGNOFF_HEADER) w]
+    puts -nonewline $file $header
+    close $file
+    puts "sample = $sample"
+    set with_model 1
+}
+
 # the demo also writes its waveforms, for the datasheet's plot
 if {$bench eq "demo"} {
     set waveform demo_waveform.txt
@@ -32,94 +74,33 @@ if {$bench eq "demo"} {
 
 link_logic
 
-# Preamp output at the latch's trip, for each held level: the whole core at this corner
-# with vc held between pulses (run and pre low), so vf carries the parked current and the
-# loads that the latch's kickback sees in a conversion. A bare comparator chain with an
-# ideal follower load tripped 0.53 mV of preamp output away from the loop at ff_hot.
-# One decision a try, 50 ns after the operating point, which already holds the input step;
-# the step is bisected from +-4 mV over 12 tries, to 2 uV at the input. A clk edge at
-# 0.25 us read the same steps, and levels within 0.5 uV of preamp output, at 10 mV and
-# 1.0 V in fine mode at each corner.
-proc trip_deck {level mode} {
-    global env root
-    set fast [expr {$mode eq "fast" ? 1 : 0}]
-    set preamble [core_preamble]
-    return [subst -nocommands {* comparator trip level, $mode mode, vc held at $level V
-$preamble
-
-* input behind its source resistance, at a step from the held level
-vhold hold 0 $level
-vdiff sig hold 0
-rsrc sig vin 10k
-
-vclk clk 0 pulse(0 {vddl} 0.05u 2n 2n 248n 500n)
-vrun run 0 0
-vpre pre 0 0
-vfast fast 0 {$fast*vddl}
-xcore vin vcm u0 ibias clk run pre fast cmp vdd vddl 0 julmon_core
-cload cmp 0 5f
-.ic v(xcore.vc)=$level v(xcore.q)=0 v(xcore.qb)={vdd}
-
-.control
-save v(cmp) v(xcore.pre_p) v(xcore.pre_n)
-let low = -4m
-let high = 4m
-let k = 0
-let sim_time = 0
-while k < 12
-  let mid = 0.5*(low + high)
-  alter vdiff dc = \$&mid
-  tran 1n 0.11u 0 10n
-  meas tran decision find v(cmp) at=0.1u
-  let t_end = time[length(time) - 1]
-  set run = \$curplot
-  setplot const
-  let sim_time = sim_time + {\$run}.t_end
-  let tripped = {\$run}.decision
-  if tripped > 0.5
-    let high = mid
-  else
-    let low = mid
-  end
-  destroy \$run
-  let k = k + 1
-end
-let mid = 0.5*(low + high)
-alter vdiff dc = \$&mid
-tran 1n 0.11u 0 10n
-let preamp_out = v(xcore.pre_p) - v(xcore.pre_n)
-meas tran level find preamp_out at=0.049u
-let step_mv = 1000*mid
-let trip_time = sim_time + time[length(time) - 1]
-print step_mv trip_time
-rusage all
-.endc
-.end
-}]
-}
-
-# every trip level runs at once, each in its own ngspice process
-proc trip_levels {inputs mode} {
-    global folder period trip_points trip_periods
+# Preamp output at the latch's trip, for each held level, from the trip search of the
+# whole core (blockruns::trip_deck). A bare comparator chain with an ideal follower load
+# tripped 0.53 mV of preamp output away from the loop at ff_hot. Every trip level runs
+# at once, each in its own ngspice process.
+proc start_trips {inputs mode} {
     set runs [dict create]
     foreach vin $inputs {
         set name [format "trip_%s_%s" $mode [label $vin]]
-        dict set runs $vin [list $name [spicerun::start $folder $name [trip_deck [expr {0.5 + $vin}] $mode]]]
+        dict set runs $vin [blockruns::start $name [blockruns::trip_deck [expr {0.5 + $vin}] $mode]]
     }
+    return $runs
+}
+
+# the trip level and the input less vf at the trip, for each input
+proc finish_trips {runs} {
+    global period trip_points trip_periods
     set result [dict create]
-    foreach vin $inputs {
-        lassign [dict get $runs $vin] name run
-        set values [spicerun::finish $run]
-        foreach key {level step_mv trip_time accepted_points} {
-            if {![dict exists $values $key]} {
-                error "conv: the trip-level run $name printed no $key"
-            }
+    dict for {vin started} $runs {
+        set values [blockruns::finish $started]
+        set name [dict get $values name]
+        blockruns::need $values {level trip_mv search_mv trip_time accepted_points} $name
+        if {abs([dict get $values search_mv]) > 3.99} {
+            error "conv: the latch did not trip within 4 mV of vf at $vin V in $name"
         }
-        if {abs([dict get $values step_mv]) > 3.99} {
-            error "conv: the latch did not trip within 4 mV of $vin V in $name"
-        }
-        dict set result $vin [dict get $values level]
-        incr trip_points [dict get $values accepted_points]
+        dict set result $vin [dict create level [dict get $values level] trip_mv [dict get $values trip_mv] \
+            retried [dict get $values retried]]
+        incr trip_points [expr {[dict get $values accepted_points] + [dict get $values stopped_points]}]
         set trip_periods [expr {$trip_periods + [dict get $values trip_time] / $period}]
     }
     return $result
@@ -142,7 +123,7 @@ proc convert {vin mode high level run} {
         error "conv: run $name read code $code but valid came after [format %.2f $periods] periods"
     }
 
-    # The level was bisected to 0.5 uV at the input, but the latch in the loop has been seen
+    # The level was bisected to 2 uV at the input, but the latch in the loop has been seen
     # to trip up to 0.08 mV of preamp output away from it (conv_fast at ss_cold), so 0.2 mV
     # of output, about 10 uV at the input, is allowed beyond the trip step.
     set count [caldb::unrounded_count $code $d_before $d_trip $level 200e-6]
@@ -153,26 +134,40 @@ proc convert {vin mode high level run} {
         idd [expr {-($idd_avg + $iddl_avg)}] vf_first [expr {$vf_first - 0.5}]]
 }
 
+# Every conversion, trip search and block run of the bench runs at once, each in its own
+# ngspice process, the longest conversions (the lowest inputs) first. The model's block
+# runs take the comparator's trip from the bench's own search at 10 mV.
+set runs [dict create]
+foreach high $high_times {
+    foreach vin [lsort -real -increasing $inputs] {
+        dict set runs $high $vin [launch $vin $mode $high]
+    }
+}
+set trip_runs [start_trips $inputs $mode]
+if {$with_model} {
+    set block_runs [blockruns::launch {fine} [expr {$bench ne "sample"}] 0]
+}
+
 set trip_points 0
 set trip_periods 0.0
-set levels [trip_levels $inputs $mode]
+set trips [finish_trips $trip_runs]
 foreach vin $inputs {
-    puts [format "trip_level_%s_mv = %.4f" [label $vin] [expr {[dict get $levels $vin] * 1000}]]
+    puts [format "trip_level_%s_mv = %.4f" [label $vin] [expr {[dict get $trips $vin level] * 1000}]]
+    puts [format "trip_vf_%s_mv = %.4f" [label $vin] [dict get $trips $vin trip_mv]]
+    if {[dict get $trips $vin retried]} {
+        puts [format "retried_trip_%s = 1" [label $vin]]
+    }
+}
+if {$with_model} {
+    set block [blockruns::collect $block_runs {fine} [dict get $trips 0.01 trip_mv]]
 }
 
 set results [dict create]
 set periods_total 0.0
 set points_total 0
-# every conversion of the bench runs at once, each in its own ngspice process
-set runs [dict create]
 foreach high $high_times {
     foreach vin $inputs {
-        dict set runs $high $vin [launch $vin $mode $high]
-    }
-}
-foreach high $high_times {
-    foreach vin $inputs {
-        set result [convert $vin $mode $high [dict get $levels $vin] [dict get $runs $high $vin]]
+        set result [convert $vin $mode $high [dict get $trips $vin level] [dict get $runs $high $vin]]
         dict set results $high $vin $result
         set label [label $vin]
         if {$high != 250e-9} {
@@ -247,7 +242,7 @@ if {$bench eq "conv_fine"} {
     puts [format "err_10mv_cont_db = %.4f" [caldb::error_db $counts 0.01]]
     puts [format "err_10mv_db = %.4f" [caldb::worst_phase_db $counts 0.01]]
 }
-if {$bench eq "transfer"} {
+if {$bench eq "conv_fine" && [llength $inputs] > 3} {
     set pairs {}
     foreach vin $inputs {
         lappend pairs $vin [field 250e-9 $vin code]
@@ -260,6 +255,35 @@ if {$bench eq "transfer"} {
         if {$vin == $caldb::full_scale || $vin == $caldb::low_point} continue
         puts [format "cal_err_%s_db = %.4f" [label $vin] [caldb::error_db $counts $vin]]
     }
+}
+
+# the model from this corner's block runs against the transistors' codes
+if {$with_model} {
+    blockruns::report $block
+    set given [dict merge [dict get $block params] [dict create SEED [blockruns::seed]]]
+    set model [blockruns::run_model model [lmap vin $inputs {format "0 %s" $vin}] $given]
+    set worst 0
+    set model_counts {}
+    foreach vin $inputs result $model {
+        if {[dict get $result over] || [dict get $result under]} {
+            error "conv: the model read $vin V over or under range"
+        }
+        set label [label $vin]
+        puts [format "model_code_%s = %d" $label [dict get $result code]]
+        puts [format "model_count_%s = %.4f" $label [dict get $result count]]
+        lappend model_counts [format "vin=%s count=%s" $vin [dict get $result count]]
+        if {$vin in $agree_inputs} {
+            set worst [expr {max($worst, abs([field 250e-9 $vin code] - [dict get $result code]))}]
+        }
+    }
+    puts [format "agree_codes = %d" $worst]
+    set model_counts [caldb::parse [join $model_counts \n]]
+    puts [format "model_err_10mv_db = %.4f" [caldb::error_db $model_counts 0.01]]
+}
+if {$bench eq "sample"} {
+    set counts [caldb::parse [records count]]
+    puts [format "err_10mv_cont_db = %.4f" [caldb::error_db $counts 0.01]]
+    puts [format "err_10mv_code_db = %.4f" [caldb::error_db [caldb::parse [records code]] 0.01]]
 }
 if {$bench eq "demo"} {
     # the code's bin centre at the plan's typical fine step of 0.139 dB

@@ -597,3 +597,106 @@ were simulated from their extraction and the other cells from their schematics.
        and were run again (406.8 points a period at tt); CI runs of d2b1594 and
        96e72ae with xtrtol 20 failed as above (``notes/converter-time-points.md``);
        unmet.
+
+Review of the model and CI cost
+-------------------------------
+
+The landed tree with the model, the logic bench, the flow and the datasheet was reviewed
+for repeated simulation and for what its benches can convert, together with the review of
+the planned bench restructure for CI on two cores (G1 to G7). G2 and G3, the two-core
+run itself, are kept for that work and stand in ``signoff/pending`` as ci_two_cores.
+Figures come from the named run on the tree that carries the fix; "extracted" means the
+drawn cells from their extraction and the other cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix as built, or the reason for none
+     - test or run, result
+   * - Y1
+     - serious
+     - CI took 17,368 to 21,063 s of user CPU time on eight cores, 145 to 176 minutes
+       on two cores by CPU time alone, against 120. transfer and the model bench
+       converted 1.0 V, 100 mV and 10 mV at tt again after conv_fine, and every
+       offset sample was measured by both the offset bench and model_mc.
+     - conv_fine converts the seven inputs of the transfer curve at tt and holds the
+       model of the same corner to its own codes, with fine-mode block runs only.
+       transfer and the model bench left the configuration. The mismatch bench carries
+       the offset row, and the offset bench is kept as ``make offset``.
+     - {{Y1_RUN}}
+   * - Y2
+     - serious
+     - The trip search stepped the input within 4 mV of the held vc, but the trip lies
+       at the follower's offset plus the comparator's, and the follower's offset has a
+       sigma of 3.7 mV. Sample 3 (follower +4.2 mV) stopped with no trip at every level.
+     - The search reads vf with the input at the held level and bisects from 4 mV on
+       either side of it (``blockruns::trip_deck``). It prints the trip step against
+       vf, which the model takes as the comparator's offset.
+     - {{Y2_RUN}}
+   * - Y3
+     - moderate
+     - model_mc took the comparator's offset, noise and leakage from decks of their own
+       cells, so they drew other devices than the sample's pulse and ratio runs, and a
+       sample was not one part.
+     - Every block run of the mismatch bench includes the sample's netlist and
+       instantiates the core alone: the pulse runs from 10 mV and 1.12 V, the sink
+       ratios, the trip with vc held and a .noise of the whole core. The leakage stays
+       in the pulse runs' charge instead of coming from a deck of its own.
+     - {{Y3_RUN}}
+   * - Y4
+     - minor
+     - The datasheet's list of unmet items held the CI budgets (time points and two
+       cores) among the part's characteristics.
+     - The CI budgets are in the README only.
+     - doc/datasheet.md, "Not met".
+   * - G1
+     - serious
+     - The charge a pulse was fitted over three steps. With a chopped transducer
+       amplifier whose offset alternates +a, -a, +a, a third of it is booked as charge,
+       up to 0.95 mV of equivalent offset at a sigma of 2.85 mV.
+     - Every pulse run has five pulses, and ratio and charge are fitted over the last
+       four steps. ``blockruns::decay_ratio`` and ``charge_step`` refuse an odd number
+       of steps. The offset deck fits four steps in each window. No chopper is in the
+       cells yet, so no block run sets a chopper's state.
+     - tests/blockruns.test: an offset alternating each period over four steps books
+       less than 2% of (1 - xi) a as charge, and three steps fail. The comparison on
+       the chopped schematic over 30 seeds waits for the chopper and stands in
+       ``signoff/pending`` (chopper_fit_check).
+   * - G4
+     - moderate
+     - ``signoff sim ... conv_fine --samples 3`` converts a nominal part, because
+       conv_fine has no sampled row, so the trip search was never shown on a sample.
+     - ``make sample`` runs benches/sample.toml, a configuration outside signoff/ with
+       one stretch row of two samples. Each run converts 1.0 V, 100 mV and 10 mV of the
+       sample that SAMPLES names, with the named seed in its header, and prints the
+       model's calibrated error from the same part's block runs beside the transistors'.
+     - {{G4_RUN}}
+   * - G5
+     - moderate
+     - Sink ratios taken from pulse runs hold two unknowns, and at 10 mV a zero charge
+       puts BEND_FINE_10M 0.47% off.
+     - The ratios come from the run that holds vc with a source and SW1 closed, as
+       before. The cheaper ratio run is left to the work on two cores.
+     - {{G5_RUN}}
+   * - G6
+     - moderate
+     - A stop in one of the model's block runs voided every conv_fine row at tt, and
+       model.tcl retried nothing.
+     - conv_fine runs fine-mode block runs only. A block run or trip search that stops
+       on a time step runs once more at reltol 5e-4 and trtol 7, the conversions'
+       settings, and the bench prints which ones did. Trip searches run at the
+       header's reltol of 1e-4.
+     - {{G6_RUN}}
+   * - G7
+     - minor
+     - offset.sp prints -(Vt + Vcmp + eps/(1 - xi)), so a comparison with a bench of
+       the other sign reads each difference as twice the value.
+     - vos_mv of the mismatch bench keeps the offset bench's sign
+       (``blockruns::equivalent_offset``).
+     - tests/blockruns.test, known answers of -1.6000 and -1.7100 mV for unequal terms
+       of both signs; the cross-check of both benches on the same 30 seeds in
+       ``notes/offset-mismatch-crosscheck.md``.

@@ -39,7 +39,7 @@ proc whole_run {} {
     }
     # 46.4 mV read 0.5 dB high: count 10 + 4 (20 log10(46.4 mV) + 0.5)
     set count [format %.6f [expr {10 - 4 * (20 * log10(0.0464) + 0.5)}]]
-    dict set logs transfer/tt [fine_log 46p4mv $count 10mv 170.0000]
+    dict set logs conv_fine/tt "[fine_log 46p4mv $count 10mv 170.0000]model_code_46p4mv = 114\n"
     return $logs
 }
 
@@ -49,8 +49,8 @@ proc points_lines {text pattern} {
 
 test points-read-1 {an input with a decimal point and its calibrated error} -body {
     set output [exec tclsh $points_script [points_tree [whole_run]]]
-    points_lines $output "*bench=transfer*vin=0.0464 *"
-} -result {{point bench=transfer corner=tt mode=fine high_ns=250 vin=0.0464 code=115 count=114.6786 err_db=0.5000}}
+    points_lines $output "*bench=conv_fine corner=tt*vin=0.0464 *"
+} -result {{point bench=conv_fine corner=tt mode=fine high_ns=250 vin=0.0464 code=115 count=114.6786 err_db=0.5000}}
 
 test points-read-2 {the 10 mV point of an ideal run reads no error} -body {
     set output [exec tclsh $points_script [points_tree [whole_run]]]
@@ -76,7 +76,7 @@ test points-garbled-1 {a count that is not a number fails} -body {
 
 test points-garbled-2 {a code without its count fails} -body {
     set logs [whole_run]
-    dict set logs transfer/tt "[fine_log 10mv 170.0]code_21p5mv = 130\n"
+    dict set logs conv_fine/tt "[fine_log 10mv 170.0]code_21p5mv = 130\n"
     exec tclsh $points_script [points_tree $logs]
 } -returnCodes error -match glob -result {*code without its count at 0.0215 V*}
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: points.tcl TREE
-# Reads the codes and unrounded counts of conv_fine, conv_fast and transfer from the
+# Reads the codes and unrounded counts of conv_fine and conv_fast from the
 # sign-off run in TREE/build/signoff/julmon/spec and prints one record a conversion.
 
 source [file join [file dirname [file normalize [info script]]] caldb.tcl]
@@ -15,7 +15,6 @@ set spec [file join $tree build signoff julmon spec]
 set runs {
     conv_fine {fine {tt ss_cold ff_hot}}
     conv_fast {fast {tt ss_cold ff_hot}}
-    transfer  {fine {tt}}
 }
 
 # code_100mv, count_46p4mv, code_10mv_249ns: the input and the clk high time of a figure
