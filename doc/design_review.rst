@@ -627,7 +627,9 @@ drawn cells from their extraction and the other cells from their schematics.
        model of the same corner to its own codes, with fine-mode block runs only.
        transfer and the model bench left the configuration. The mismatch bench carries
        the offset row, and the offset bench is kept as ``make offset``.
-     - {{Y1_RUN}}
+     - CI run of 8614e9e on eight cores: 14,070 s of user CPU time and 44.2 minutes,
+       against 17,368 to 21,063 s before; no input is converted twice at one corner.
+       About 117 minutes on two cores by CPU time alone, so ci_two_cores stays open.
    * - Y2
      - serious
      - The trip search stepped the input within 4 mV of the held vc, but the trip lies
@@ -636,7 +638,9 @@ drawn cells from their extraction and the other cells from their schematics.
      - The search reads vf with the input at the held level and bisects from 4 mV on
        either side of it (``blockruns::trip_deck``). It prints the trip step against
        vf, which the model takes as the comparator's offset.
-     - {{Y2_RUN}}
+     - mismatch bench, sample 3 at tt: vf at +4.205 mV from the held level and the trip
+       at +1.071 mV from vf. ``make sample`` converted sample 3 through at 1.0 V,
+       100 mV and 10 mV (codes 8, 146 and 279, runs/sample.txt).
    * - Y3
      - moderate
      - model_mc took the comparator's offset, noise and leakage from decks of their own
@@ -646,7 +650,9 @@ drawn cells from their extraction and the other cells from their schematics.
        instantiates the core alone: the pulse runs from 10 mV and 1.12 V, the sink
        ratios, the trip with vc held and a .noise of the whole core. The leakage stays
        in the pulse runs' charge instead of coming from a deck of its own.
-     - {{Y3_RUN}}
+     - ``make sample`` on samples 3 and 29: each conversion run prints the same vos_mv
+       as the mismatch bench's sample of that number (-0.3677 and +8.9376 mV), so the
+       conversions and the block runs draw the same part.
    * - Y4
      - minor
      - The datasheet's list of unmet items held the CI budgets (time points and two
@@ -674,14 +680,20 @@ drawn cells from their extraction and the other cells from their schematics.
        one stretch row of two samples. Each run converts 1.0 V, 100 mV and 10 mV of the
        sample that SAMPLES names, with the named seed in its header, and prints the
        model's calibrated error from the same part's block runs beside the transistors'.
-     - {{G4_RUN}}
+     - ``make sample`` (runs/sample.txt) at tt: sample 3 reads +0.650 dB at 10 mV from
+       the transistors and +0.507 dB from its model, sample 29 +4.333 and +4.296 dB.
+       A hand run on samples 13 and 9 found the model 14 codes from the transistors
+       at 10 mV in sample 13, where the transducer's drive nearly vanishes; that stands
+       in ``signoff/pending`` (mismatch_low_drive).
    * - G5
      - moderate
      - Sink ratios taken from pulse runs hold two unknowns, and at 10 mV a zero charge
        puts BEND_FINE_10M 0.47% off.
      - The ratios come from the run that holds vc with a source and SW1 closed, as
        before. The cheaper ratio run is left to the work on two cores.
-     - {{G5_RUN}}
+     - model_curve at tt before and after the block runs moved to five pulses: BEND
+       0.99694 and 0.99948 (fine), 0.99339 and 0.99299 (fast), unchanged in their
+       printed digits. The seeds were not run again for this finding.
    * - G6
      - moderate
      - A stop in one of the model's block runs voided every conv_fine row at tt, and
@@ -690,7 +702,9 @@ drawn cells from their extraction and the other cells from their schematics.
        on a time step runs once more at reltol 5e-4 and trtol 7, the conversions'
        settings, and the bench prints which ones did. Trip searches run at the
        header's reltol of 1e-4.
-     - {{G6_RUN}}
+     - CI run of 8614e9e: no block run or trip search was retried; two conv_fast
+       conversions were retried as before. conv_fine at tt holds 17.0 periods of block
+       runs against 30.0 in the former model bench.
    * - G7
      - minor
      - offset.sp prints -(Vt + Vcmp + eps/(1 - xi)), so a comparison with a bench of

@@ -79,19 +79,20 @@ N + 1 clock periods from the start of its precharge to valid.
 ## Results
 
 Each figure below comes from the sign-off run that `HOME=$(mktemp -d) CI=true bash .ci/run`
-made on a clean clone of fd317f5 beside a read-only copy of shared/ (signoff 1.6c); the
-runs of 630fd5f, b57b615 and 88c1e3a gave the same transistor figures to the digits shown. Its
-full table is in build/signoff/julmon/spec/table.md. Every converter bench (conv_fine,
-conv_fast, transfer, offset) simulates the extracted acc_cell, transducer_amp and
-transducer_path (capacitance only) with the other cells from their schematics; the block
-benches use the same configuration, so any of them that contains a drawn cell simulates its
-extraction. signoff words such a row "met on the schematic" because the other cells are
-schematics. The margin is the worst corner's distance to the limit, as a share of the
-limit. Unmet rows stand in signoff/pending with their reasons.
+made on a clean clone of 8614e9e beside a read-only copy of shared/ (signoff 1.6c); the
+run of fd317f5 before it gave the same figures to the digits shown in every row that
+neither bench nor model changed. Its full table is in build/signoff/julmon/spec/table.md.
+Every converter bench (conv_fine, conv_fast) and the model's block runs simulate the
+extracted acc_cell, transducer_amp and transducer_path (capacitance only) with the other
+cells from their schematics; the block benches use the same configuration, so any of them
+that contains a drawn cell simulates its extraction. signoff words such a row "met on the
+schematic" because the other cells are schematics. The margin is the worst corner's
+distance to the limit, as a share of the limit. Unmet rows stand in signoff/pending with
+their reasons.
 
 | row | limit | tt | ss_cold | ff_hot | margin | bench | status |
 |---|---|---|---|---|---|---|---|
-| function_typ, fit error of seven codes | at most 1.0 dB | 0.0125 | | | 99% | transfer | met |
+| function_typ, fit error of seven codes | at most 1.0 dB | 0.0125 | | | 99% | conv_fine | met |
 | function, decade ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 | conv_fine | met |
 | error_10mv, worst phase | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | conv_fine | met with the extracted core |
 | step_fine, from counts | at most 0.25 dB | 0.1386 | 0.0868 | 0.2341 | 6.4% | conv_fine | met |
@@ -99,20 +100,26 @@ limit. Unmet rows stand in signoff/pending with their reasons.
 | tconv_fine | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | conv_fine | met |
 | tconv_fast, worst of 249 and 251 ns | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | conv_fast | met |
 | cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
-| offset, sigma of 30 samples | at most 1.2 mV | 2.876 | | | | offset | unmet |
+| offset, sigma of 30 samples | at most 1.2 mV | 3.035 | | | | mismatch | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
-| model_agree, model against transistors | at most 2 codes | 0 | | | | model | met, model with the extracted core |
-| model_mismatch, worst of 30 samples (stretch) | at most 0.5 dB | 1.067 | | | | model_mc | missed, printed only |
-| model_step_fine, model's mean step | 0.133 to 0.146 dB | 0.13835 | | | | model_curve | met |
-| model_step_fast, model's mean step | 0.563 to 0.584 dB | 0.57438 | | | | model_curve | met |
+| model_agree, model against transistors | at most 2 codes | 1 | | | | conv_fine | met, model with the extracted core |
+| model_mismatch, worst of 30 samples (stretch) | at most 0.5 dB | 1.212 | | | | mismatch | missed, printed only |
+| model_step_fine, model's mean step | 0.133 to 0.146 dB | 0.13834 | | | | model_curve | met |
+| model_step_fast, model's mean step | 0.563 to 0.584 dB | 0.57409 | | | | model_curve | met |
 | logic_bench, failed checks | at most 0 | 0 | | | | logic | met |
 | logic_reset, unknown outputs | at most 0 | 0 | | | | logic | met |
 | flow_routed and slack rows | | | | | | flow | met, below |
 
-transfer converts seven inputs evenly spaced in log from 1.0 V to 10 mV (1.0, 0.464,
-0.215, 0.1, 0.0464, 0.0215 and 0.01 V) and prints each input's calibrated error from its
-unrounded count, with the calibration at 1.0 V and 100 mV: -0.003, -0.003, +0.009, +0.026
-and +0.055 dB at 464, 215, 46.4, 21.5 and 10 mV in the same run.
+At tt conv_fine converts seven inputs evenly spaced in log from 1.0 V to 10 mV (1.0,
+0.464, 0.215, 0.1, 0.0464, 0.0215 and 0.01 V) and prints each input's calibrated error
+from its unrounded count, with the calibration at 1.0 V and 100 mV: -0.003, -0.003,
++0.009, +0.025 and +0.056 dB at 464, 215, 46.4, 21.5 and 10 mV in the same run. At
+ss_cold and ff_hot it converts 1.0 V, 100 mV and 10 mV.
+
+The offset row's figure is the sigma over 30 fixed-seed samples of each sample's
+equivalent offset, taken from the block runs of one draw of the whole core through the
+model's equations (see Model). The former offset bench, now `make offset`, read 2.884 mV
+on the same seeds; notes/offset-mismatch-crosscheck.md compares the two sample by sample.
 
 The phase-margin rows and the project's own rows are met at every corner, with the
 figures in the same table: the sink ratios, the steering overlap (0.147 to 0.257 ns), the
@@ -136,19 +143,20 @@ path_ratio_fine reads as 0.250). Both are caught.
 Two more project rows hold the model to the plan's step windows at tt: model_step_fine and
 model_step_fast, the model's mean step over 1.0 V to 10 mV in each mode, with its
 parameters taken from block runs of the extracted core (model_curve). `signoff sim
-signoff/julmon.toml model_curve --corner tt` reads 0.13836 dB (fine) and 0.5744 dB (fast).
+signoff/julmon.toml model_curve --corner tt` on 8614e9e reads 0.13834 dB (fine) and 0.57409 dB (fast).
 The circuit fault that must move a figure of the model is
 tests/faults/quarter_segment_length.patch: the quarter segment xr9 of transducer_path's
 resistor string netlisted and drawn alike at a full segment's length (6.3 um for 1.58 um).
 On a patched copy with the layout remade, `signoff run signoff/transducer_path.toml` passes
 DRC and LVS with path_ratio_fine at 0.2004 to 0.2007 (0.2004 to 0.2008 unpatched), and
 model_curve at tt reads a fine step of 0.1270 dB, below its window, with the fast step
-unchanged at 0.5744 dB. The faults check of julmon.toml in the CI run of fd317f5 caught
-both of its faults, this one and the logic fault below.
+unchanged at 0.5744 dB. The faults check of julmon.toml in the CI run of 8614e9e caught
+both of its faults, this one (model_step_fine 0.12699 dB) and the logic fault below.
 
 The block benches that no row uses were run one bench at one corner, `signoff sim
 signoff/julmon.toml BENCH --corner CORNER --samples 0`, with the extracted core. The
-offset figures come from the tree of this README's CI run; the leak, cmp_trip and
+offset figures come from the tree of the CI run of fd317f5, before the deck fitted four
+steps in each window (0.1027 mV at tt with four); the leak, cmp_trip and
 transducer_dc figures come from the tree before phase_gen's present delay and the balanced
 acc_cell, and were not run again (leak simulates both changed cells):
 
@@ -159,7 +167,7 @@ acc_cell, and were not run again (leak simulates both changed cells):
 | cmp_trip | comparator's systematic trip (mV), schematic | -0.0005 | -0.010 | +0.165 | 0.05, unmet at ff_hot |
 | transducer_dc | sink ratio flatness, fine (%) | -0.17 | -0.19 | +0.69 | 0.2, unmet at ff_hot |
 | transducer_dc | lag at 10 mV (us) | 0.25 | 0.26 | 0.36 | 0.15, unmet |
-| offset, no mismatch | equivalent offset (mV) | 0.101 | 0.047 | 0.277 | 0.1, unmet at tt and ff_hot |
+| offset, no mismatch | equivalent offset (mV), three-step deck | 0.101 | 0.047 | 0.277 | 0.1, unmet at tt and ff_hot |
 
 The charge figures come from before phase_gen's present delay. That delay leaves the charge
 of the first drawn cell as it was (-7.1, -47.5 and -48.1 aC at tt against -7.2, -47.6 and
@@ -194,43 +202,80 @@ when the input exceeds U(k) + Vf by more than the comparator's offset plus one s
 normal sample of its noise. The model also gives an unrounded count, where the input lies
 between the two held levels about its noiseless crossing in ln.
 
-benches/model.tcl takes every parameter from short block runs at the corner it is given,
-through the corner's header and the netlist of the extracted core, and prints each with its
-source:
+benches/blockruns.tcl holds the block runs that give every parameter at the corner of the
+bench that calls it, through the corner's header and the netlist of the extracted core.
+Each run instantiates the whole core alone, so under mismatch every run of one sample draws
+the same part. The benches print each parameter with its source:
 
 | parameter | block run | tt |
 |---|---|---|
-| XI_FINE, XI_FAST | four pulses of the whole core from 1.12 V, the last three fitted | 0.98418, 0.93588 |
+| XI_FINE, XI_FAST | five pulses of the whole core from 1.12 V, the last four steps fitted | 0.98418, 0.93590 |
 | BEND at 100 mV and 10 mV | sink ratio with vc held by a source and SW1 closed | fine 0.99694 and 0.99948, fast 0.99339 and 0.99299 |
-| VOS_FOLLOWER, VOS_TRANSDUCER | the same pulse run from 10 mV, at the end of its last pause | +100.4 uV, +20.0 uV |
-| VOS_COMPARATOR | cmp_trip at 10 mV | -0.5 uV |
-| VN_COMPARATOR | cmp_noise (.noise, follower, source and preamp) | 58.3 uV |
+| VOS_FOLLOWER, VOS_TRANSDUCER | the pulse run from 10 mV, at the end of its last pause | +100.7 uV, +20.2 uV |
+| VOS_COMPARATOR | trip search of the whole core with vc held at 10 mV, input less vf at the trip | +10.7 uV |
+| VN_COMPARATOR | .noise of the whole core from the input to the preamp output, vc held at 10 mV | 62.6 uV |
 | I_LEAK | leak at 10 mV | -0.10 pA |
-| Q_FINE, Q_FAST | what four pulses from 10 mV leave beyond the decay, the first left out | -30 aC, -412 aC |
+| Q_FINE, Q_FAST | what the last four of five pulses from 10 mV leave beyond the decay | -34 aC, -405 aC |
 
 The first pulse after the operating point is left out of each fit, because at 10 mV it
-read 4 uV from the next three at tt. The model bench then runs the three transistor
-conversions of conv_fine at the same corner and prints agree_codes, the largest difference
-between model and transistor codes; model_curve prints the model's transfer curve in both
-modes from 10 mV to 1.0 V with each input's calibrated error from its unrounded count, the
-mean steps, and each error term alone at 10 mV. model_mc runs the fine-mode block runs of
-each fixed-seed mismatch sample and prints the worst calibrated error from 30 mV to 1.0 V.
+read 4 uV from the next ones at tt. Every fit spans an even number of steps, because a
+chopped transducer amplifier would alternate the sign of Vt each period and a fit over an
+odd number of steps books a third of it as charge. A block run that stops on a time step
+runs once more at reltol 5e-4 and trtol 7, the conversions' retry settings, and the bench
+prints which ones did.
 
-`signoff sim signoff/julmon.toml model --corner tt` on c55b84f (extracted core) read the codes 8, 152 and 296 at 1.0 V, 100 mV and 10 mV from both the model and
-the transistors, so agree_codes = 0 against 2; the transistor runs took 469.6 clock
-periods and 111,630 time points. model_curve at tt on 4f5aafe gives the model's steps as 0.13836 dB
-(fine) and 0.5744 dB (fast), and the error terms alone at 10 mV as -0.014 dB (offsets),
-+0.033 dB (charge), -0.0001 dB (leakage) and -0.004 dB (sink ratio bend), +0.016 dB
+The blocks' offsets give the converter's equivalent input offset. The transducer's current
+follows vc + Vd, so vc + Vd decays geometrically, and the comparator trips when
+vin - (Vt + Vcmp + eps/(1 - xi)) exceeds xi^N (U0 + Vd), where eps is the net charge a
+pulse over C and xi the ratio at 10 mV. The follower's offset drops out to first order.
+The benches print vos_mv = -(Vt + Vcmp + eps/(1 - xi)) in the sign of the former offset
+bench, which measured the decay's asymptote less the trip point.
+
+Three benches run the model:
+- conv_fine at tt runs the fine-mode block runs beside its seven conversions, takes the
+  comparator's offset from its own trip search at 10 mV, and prints agree_codes, the
+  largest difference between the model's and the transistors' codes at 1.0 V, 100 mV and
+  10 mV, with the model's codes and counts at all seven inputs.
+- model_curve runs the block runs of both modes and prints the model's transfer curve from
+  10 mV to 1.0 V with each input's calibrated error from its unrounded count, the mean
+  steps, and each error term alone at 10 mV.
+- mismatch runs the fine-mode block runs of each fixed-seed sample and prints vos_mv and
+  the worst calibrated error from 30 mV to 1.0 V. Its leakage stays in the pulse runs'
+  charge, so no deck of other cells draws devices of its own.
+
+`signoff sim signoff/julmon.toml conv_fine --corner tt` on the tree of 8614e9e read the
+model codes 8, 152 and 297 at 1.0 V, 100 mV and 10 mV against the transistors' 8, 152
+and 296, so agree_codes = 1 against 2 (model count 296.26 against 295.67 at 10 mV). The
+model codes at 464, 215, 46.4 and 21.5 mV read 56, 104, 200 and 249 against 56, 104, 200
+and 248. model_curve at tt on the same tree gives the model's steps as 0.13834 dB (fine)
+and 0.57409 dB (fast), and the error terms alone at 10 mV as -0.022 dB (offsets),
++0.037 dB (charge), -0.0001 dB (leakage) and -0.004 dB (sink ratio bend), +0.012 dB
 together. These are model figures with parameters from the extracted core.
 
-model_mc over its 30 fixed-seed samples at tt (`signoff sim signoff/julmon.toml model_mc
---corner tt` on 25f840c) read a worst calibrated error from 30 mV to 1.0 V of 0.038 to
-1.067 dB, above 0.5 dB in 10 samples. The row is a stretch row, printed only. The
-transducer amplifier's offset (sigma 2.85 mV over the samples) and the sink ratio's bend
-at 10 mV (sigma 9%) set it, the same shares that keep the offset row unmet. Block runs of
-different decks draw their own mismatch, so a sample's comparator offset, noise and
-leakage come from other draws of those devices than its pulse and sink-ratio runs, which
-share one netlist of the whole core.
+The mismatch bench over its 30 fixed-seed samples at tt (`signoff sim signoff/julmon.toml
+mismatch --corner tt --samples 30` on the same tree) read vos_mv with a sigma of 3.035 mV,
+and a worst calibrated error from 30 mV to 1.0 V of 0.044 to 1.212 dB, above 0.5 dB in 9
+samples. The transducer amplifier's offset (sigma 2.85 mV over the samples) and the sink
+ratio's bend at 10 mV set both. model_mismatch is a stretch row, printed only.
+
+`make sample` converts 1.0 V, 100 mV and 10 mV of two named samples at tt with the
+transistors, beside the model of the same part, and writes runs/sample.txt. Its
+configuration, benches/sample.toml, has a stretch row of two samples only so that signoff
+draws a mismatch sample; the bench then puts the named sample's seed into its header. On
+sample 3 (follower offset +4.2 mV) and sample 29 (vos_mv +8.94 mV, the largest):
+
+| sample | codes, transistors | codes, model | calibrated error at 10 mV, transistors | model |
+|---|---|---|---|---|
+| 3 | 8, 146, 279 | 8, 146, 280 | +0.650 dB | +0.507 dB |
+| 29 | 7, 151, 263 | 7, 151, 264 | +4.333 dB | +4.296 dB |
+
+The errors are taken from unrounded counts. Both samples print the same vos_mv as their
+samples of the mismatch bench, which shows that the conversions draw the same parts. A
+hand run of the same bench on samples 9 and 13 found the model within one code of the
+transistors at 10 mV in sample 9 and 14 codes early in sample 13 (289 against 303), where
+the follower's and transducer's offsets leave only 0.3 mV of the 10 mV level at the
+transducer's input. That stands in signoff/pending (mismatch_low_drive), and
+notes/offset-mismatch-crosscheck.md compares both offset benches on these samples.
 
 ## Control logic
 
@@ -315,68 +360,58 @@ set of rules, so both corners time the same parasitics.
 
 ## CI cost
 
-`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of fd317f5,
-beside a read-only copy of shared/, on this machine's eight cores, took 51.7 minutes of
-wall time and 21,063 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN, the
-three drawn cells SIGNOFF PASS, every planted fault caught). The same command on a clean
-clone of 969b30e, which changes only documents, records and conv_fine's time-out, gave the
-same verdicts, table and counts in 50.1 minutes and 20,500 s of user CPU time. The model's benches added
-about 6,000 s of CPU time to the 14,813 s of the run of 630fd5f before them. On two cores
-that CPU time alone is about 176 minutes, over the 120 minutes CI has, and CI has not been
-run on a two-core machine; this stands in signoff/pending as ci_two_cores. The CPU time of
-one run varies by about 15% on this machine (12,782 s and 13,140 s for b57b615 and 88c1e3a
-with the same simulations).
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 8614e9e,
+beside a read-only copy of shared/, on this machine's eight cores, took 44.2 minutes of
+wall time and 14,070 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN with
+cmp_noise and offset open, the three drawn cells SIGNOFF PASS, every planted fault
+caught). The runs before it, with transfer, the model bench and the offset bench in CI,
+took 17,368 to 21,063 s. On two cores 14,070 s is about 117 minutes by CPU time alone,
+against the 105 minutes that CI must keep within, and CI has not been run pinned to two
+cores; this stands in signoff/pending as ci_two_cores. The CPU time of one run varies by
+about 15% on this machine.
 
-The four configurations run side by side, and every conversion and trip search of a
-converter bench runs in its own ngspice process at once. The converter-level runs of that
-CI took these counts (ngspice's `rusage all`, as the benches print them):
+No bench of CI converts an input that another converts at the same corner: conv_fine
+converts 1.0 V, 100 mV and 10 mV at every corner and 464, 215, 46.4 and 21.5 mV at tt,
+conv_fast converts 1.0 V and 10 mV in fast mode, and the model's benches run block runs
+and no conversion. The four configurations run side by side, and every conversion, trip
+search and block run of a command bench runs in its own ngspice process at once, the
+lowest input first because its conversion is the longest. The converter-level runs of
+that CI took these counts (ngspice's `rusage all`, as the benches print them):
 
 | runs | clock periods | accepted time points | points a period |
 |---|---|---|---|
-| conversions of conv_fine, conv_fast and transfer | 3,112.2 | 789,536 | 253.7 |
-| trip searches of the same benches | 62.9 | 61,723 | 981.3 |
-| offset, 30 samples | 786.1 | 316,981 | 403.2 |
-| the model's three transistor conversions at tt | 469.6 | 111,630 | 237.7 |
-| all | 4,430.8 | 1,279,870 | 288.9 |
+| conversions of conv_fine and conv_fast | 2,642.6 | 677,906 | 256.5 |
+| trip searches of the same benches | 58.6 | 58,367 | 996.0 |
+| block runs of conv_fine at tt (fine mode) | 17.0 | 6,184 | 363.8 |
+| block runs of model_curve at tt (both modes) | 37.1 | 15,456 | 416.6 |
+| block runs of mismatch, 30 samples | 603.0 | 276,600 | 458.7 |
+| all | 3,358.3 | 1,034,513 | 308.0 |
 
-The converter-level runs stay within the 4,500 clock periods that the model's conversions
-were allowed. The model's block runs of the whole core come on top: pulse runs of 4.5
-periods and a sink-ratio run of 1 us a point, for model, model_curve and each of model_mc's
-30 samples. That CI run counted only their pulse runs (306 periods and 140,368 points).
-The CI run of e23fa73, whose model bench counts the ratio runs too, read 510 periods and
-176,806 points for the block runs, which bring the count to 4,940.8 periods, with the same
-verdicts, table and other counts in 48.0 minutes and 19,612 s of user CPU time
-(notes/model-block-runs.md).
+The planted faults' runs (model_curve at tt and the logic bench) come on top. A clock
+period costs 237.8 accepted time points at tt in conv_fine (237.1 at ss_cold and 241.9 at
+ff_hot). Two of conv_fast's twelve conversions (10 mV at tt with 249 ns and at ss_cold
+with 251 ns) stopped on a time step, as in every run since b57b615, and were run again at
+trtol 7 and the same reltol; their points count with the stopped runs', so conv_fast read
+370.2 points a period at tt. The totals are over the 900,000 points of the budget, and a
+period at tt is over 200; both stand in signoff/pending (time_points, ci_time_points), and
+notes/converter-time-points.md and notes/offset-bench-windows.md record the settings
+tried. The totals were summed from the build folder of that run with
 
-A clock period costs 237.7 accepted time points at tt in conv_fine (237.1 at ss_cold and
-241.8 at ff_hot), 237.8 in transfer and 237.7 in the model bench. Two of conv_fast's
-twelve conversions (10 mV at tt with 249 ns and at ss_cold with 251 ns) stopped on a time
-step, as in every run since b57b615, and were run again at trtol 7 and the same reltol;
-their points count with the stopped runs', so conv_fast read 370.2 points a period at tt.
-A trip search decides 50 ns after its operating point, which holds the input step
-already, so it simulates 1.43 us in place of 4.03 us, but its points gather about the
-decision and fell only from 67,442 to 61,723 (notes/converter-time-points.md). The totals
-are over the 900,000 points of the budget, and a period at tt is over 200; both stand in
-signoff/pending (time_points, ci_time_points), and notes/converter-time-points.md and
-notes/offset-bench-windows.md record the settings tried: a larger trtol and step stopped
-conversions at ss_cold and left a conversion's latch outside its trip allowance at ff_hot,
-and the trapezoidal rule on the offset deck stopped a sample or moved its nominal figure by
-60 uV. The totals were summed from the build folder of that run with
+    grep -ahE '^(periods_total|points_total|trip_periods|trip_points|block_periods|block_points) = ' \
+        build/signoff/julmon/spec/{conv_fine,conv_fast,model_curve,mismatch}/*/command.log \
+        | awk '{sum[$1] += $3} END {for (n in sum) print n, sum[n]}'
 
-    grep -ahE '^(periods_total|points_total|trip_periods|trip_points|periods|points|block_periods|block_points) = ' \
-        build/signoff/julmon/spec/{conv_fine,conv_fast,transfer,model,model_curve,model_mc}/*/command.log \
-        build/signoff/julmon/spec/offset/*/run.log | awk '{sum[$1] += $3} END {for (n in sum) print n, sum[n]}'
-
-which gives periods and points of the conversions with the model's (periods_total,
-points_total), of the trip searches, of the offset samples and of the model's block runs
-under their own names.
+which gives periods and points of the conversions (periods_total, points_total), of the
+trip searches and of the block runs under their own names.
 
 Every bench has a time-out of at least twice its time in that run, with the machine full
-(from the start and end times of each bench's files): conv_fine 100 minutes (44 at
-ss_cold), conv_fast 60 (27 at ss_cold, one retry included), transfer 120 (29), model 60
-(19), flow 10 (2.2), charge_10mv 40 (12 to 14 a corner), charge 60
-(past 20 minutes beside a CI run, not timed further), and the other benches signoff's
-default of 30 (each model_mc sample under 2 minutes, every block bench under a minute).
+(from the start and end times of each bench's files): conv_fine 100 minutes (43 at
+ss_cold, 36 at tt), conv_fast 70 (34 at ss_cold, one retry included), flow 10 (2.0),
+charge_10mv 40 (17 to 20 a corner), and the other benches signoff's default of 30 (each
+mismatch sample under 9 minutes, model_curve under 2, every block bench under a minute).
+charge, offset and sample are make targets, outside CI: charge has 60 minutes (past 20
+minutes beside a CI run), offset the default (each sample under 4 minutes in `make
+offset`), and sample 100 (under 10 minutes for both samples side by side).
 
 ## Use
 
@@ -390,6 +425,8 @@ default of 30 (each model_mc sample under 2 minutes, every block bench under a m
 | `make -j4 crossings` | each block's shortest bench at the four crossings of the ranges, written to runs/crossings.txt, failures too |
 | `make curves` | the model's transfer curve at the three corners (model_curve), written to runs/model_curve.txt |
 | `make points TREE=DIR` | the transistor codes of a finished sign-off run in DIR, written to runs/transistor_points.txt |
+| `make offset` | the offset bench's 30 fixed-seed samples at tt, written to runs/offset.txt, a cross-check of the mismatch bench |
+| `make sample` | converts 1.0 V, 100 mV and 10 mV of the fixed-seed samples named by SAMPLES (3 and 29) at tt beside their model, written to runs/sample.txt |
 | `make plots` | also the datasheet's plots from those two records and the demo's waveform (installs matplotlib into build/venv) |
 | `make flow` | julmon_ctrl through the stock OpenROAD flow into build/flow, with its route violations and slack |
 
@@ -409,7 +446,7 @@ means that every failing item stands in signoff/pending with its reason.
 | rtl/ | julmon_ctrl.sv |
 | flow/ | the OpenROAD flow's design configuration and constraints of julmon_ctrl, run_flow.tcl, slack.tcl |
 | layout/ | julmon_core.tcl, the Magic script that draws acc_cell, transducer_amp and transducer_path; rhigh_layers.py, which adds the implant layers Magic leaves out; plot_layout.py |
-| benches/ | ngspice decks, the converter runner conv.tcl, the d_cosim wrapper, the logic bench logic_tb.sv with its runner logic.tcl, and crossings.toml, the configuration of `make crossings` |
+| benches/ | ngspice decks, the converter runner conv.tcl, the block runs of the model (blockruns.tcl), the model benches (model.tcl), the d_cosim wrapper, the logic bench logic_tb.sv with its runner logic.tcl, and crossings.toml and sample.toml, the configurations of `make crossings` and `make sample` |
 | tools/ | caldb.tcl, calibrated dB error from codes |
 | signoff/ | julmon.toml, the locked julmon.limits.toml, one analog configuration per drawn cell, pending |
 | tests/ | tcltest suites, their cases, and faults/ with the planted faults |

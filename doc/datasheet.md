@@ -168,9 +168,9 @@ input. The run starts from vc at 10 mV, so the plot begins at the first precharg
 
 ## Characteristics
 
-Every figure in this section comes from the sign-off run that CI made on fd317f5
+Every figure in this section comes from the sign-off run that CI made on 8614e9e
 (signoff 1.6c) unless the run column says otherwise. The transistor figures are the same
-to the digits shown as in the run of 630fd5f before the model's benches.
+to the digits shown as in the runs of 630fd5f and fd317f5 before it.
 The view is the circuit that the figure was simulated on:
 
 | view | meaning |
@@ -185,7 +185,7 @@ negative margin is a missed limit.
 
 | row | limit | tt | ss_cold | ff_hot | margin | view | run | status |
 |---|---|---|---|---|---|---|---|---|
-| function_typ, worst distance of seven codes from the best-fit line, fine | at most 1.0 dB | 0.0125 | | | 99% | extracted core | transfer | met |
+| function_typ, worst distance of seven codes from the best-fit line, fine | at most 1.0 dB | 0.0125 | | | 99% | extracted core | conv_fine | met |
 | function, codes from 100 mV to 10 mV over codes from 1.0 V to 100 mV, fine | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 (8%) | extracted core | conv_fine | met |
 | error_10mv, calibrated error at 10 mV, worst quantisation phase, fine (dB) | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | extracted core | conv_fine | met |
 | step_fine, mean step from 1.0 V to 10 mV (dB) | at most 0.25 dB | 0.1386 | 0.0868 | 0.2341 | 6.4% | extracted core | conv_fine | met |
@@ -193,7 +193,7 @@ negative margin is a missed limit.
 | tconv_fine, 10 mV from precharge to valid (us) | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | extracted core | conv_fine | met |
 | tconv_fast, 10 mV, worst of 249 and 251 ns (us) | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | extracted core | conv_fast | met |
 | cmp_noise, comparator input noise with the follower and source in front (uV rms) | at most 60 uV rms | 58.3 | 41.0 | 85.9 | -43% | schematic | cmp_noise | not met at ff_hot |
-| offset, sigma of 30 fixed-seed samples (mV) | at most 1.2 mV | 2.876 | | | -140% | extracted core | offset | not met |
+| offset, sigma of 30 fixed-seed samples (mV) | at most 1.2 mV | 3.035 | | | -153% | extracted core | mismatch | not met |
 | pm_follower, phase margin with real loads (deg) | at least 60 deg | 85.3 | 105.5 | 70.9 | 18% | extracted core | stab_follower | met |
 | pm_transducer, worst over operating points and modes (deg) | at least 60 deg | 67.6 | 73.2 | 62.1 | 3.5% | extracted core | stab_transducer | met |
 | idd_fine, supply current converting 10 mV, fine (uA) | at most 250 uA | 197.6 | | | 21% | extracted core | conv_fine | met |
@@ -210,19 +210,21 @@ run once with no corner (the flow times its own slow and fast Liberty corners). 
 prints the extracted-core rows as "met on the schematic", because the cells other than
 the drawn ones are schematics. cmp_noise is an estimate from .noise of the preamp with
 the follower and the 10 kohm source in front, because ngspice has no periodic noise
-analysis. The offset row's samples are mismatch draws of the whole converter.
+analysis. The offset row's samples are mismatch draws of the whole core, each taken from
+block runs of one draw through the model's equations (vos_mv in the README's model
+section).
 
 ### Model rows
 
-The model bench takes the model's parameters from block runs of the extracted core at tt
-and runs the three transistor conversions of conv_fine beside them; model_mc repeats the
-fine-mode block runs for each of 30 fixed-seed mismatch samples. model_mismatch is a
-stretch row, printed only.
+conv_fine at tt takes the model's parameters from fine-mode block runs of the extracted
+core and holds the model to its own transistor codes. The mismatch bench runs the same
+block runs for each of 30 fixed-seed mismatch samples, every run of a sample on one draw of
+the whole core. model_mismatch is a stretch row, printed only.
 
 | row | limit | tt | ss_cold | ff_hot | view | run | status |
 |---|---|---|---|---|---|---|---|
-| model_agree, model against transistors at 1.0 V, 100 mV and 10 mV, fine (codes) | at most 2 codes | 0 | | | model and extracted core | model | met, codes 8, 152 and 296 from both |
-| model_mismatch, worst calibrated error from 30 mV to 1.0 V under mismatch, stretch (dB) | at most 0.5 dB | 1.067 (0.038 to 1.067 over 30 samples, 10 above 0.5) | | | model | model_mc | missed, stretch |
+| model_agree, model against transistors at 1.0 V, 100 mV and 10 mV, fine (codes) | at most 2 codes | 1 | | | model and extracted core | conv_fine | met, model 8, 152 and 297 against 8, 152 and 296 |
+| model_mismatch, worst calibrated error from 30 mV to 1.0 V under mismatch, stretch (dB) | at most 0.5 dB | 1.212 (0.044 to 1.212 over 30 samples, 9 above 0.5) | | | model | mismatch | missed, stretch |
 
 ### Rows of the design
 
@@ -249,7 +251,7 @@ The lines are the model's codes at 21 inputs from 10 mV to 1.0 V in each mode, f
 `make curves` on 322a3af (runs/model_curve.txt). The model takes its parameters from block
 runs with the extracted core at the same corner. The points are the transistor codes of
 the CI run of fd317f5 with the extracted core (runs/transistor_points.txt): conv_fine at
-1.0 V, 100 mV and 10 mV at every corner, transfer at seven inputs at tt, and conv_fast at
+1.0 V, 100 mV and 10 mV at every corner and four more inputs at tt, and conv_fast at
 1.0 V and 10 mV with clk high times of 249 and 251 ns. The step varies by a factor of 2.7
 over the corners, mostly with the R C product of rhigh and cap_cmim, so the codes differ
 widely between parts and temperatures until they are calibrated.
@@ -315,14 +317,13 @@ any of them.
 - cmp_noise reads 85.9 uV rms at ff_hot against 60 uV. The follower gives 72.3 uV of it,
   the preamp 32.0 uV and the 10 kohm source 33.4 uV. It is met at tt (58.3 uV) and
   ss_cold (41.0 uV). Three follower redesigns are recorded in notes/follower-noise.md.
-- The offset has a sigma of 2.876 mV over 30 samples at tt against 1.2 mV. Earlier runs
-  read 2.49 mV. The samples are most likely other draws because phase_gen now places more
-  devices with mismatch ahead of the core in the netlist. The transducer amplifier's
-  offset dominates. A chopped amplifier gives 0.62 mV on the schematic, but drawn it
-  leaves 57.6 deg of phase margin at ff_hot and stops the conversions on a time step, so
-  it is not in the cells (notes/transducer-amp-offset.md).
-- model_mismatch, a stretch row that gates nothing, reads 1.067 dB in its worst sample
-  against 0.5 dB, and 10 of the 30 samples exceed 0.5 dB. The transducer amplifier's
+- The offset has a sigma of 3.035 mV over 30 samples at tt against 1.2 mV. The
+  transducer amplifier's offset dominates (sigma 2.85 mV). A chopped amplifier gives
+  0.62 mV on the schematic, but drawn it leaves 57.6 deg of phase margin at ff_hot and
+  stops the conversions on a time step, so it is not in the cells
+  (notes/transducer-amp-offset.md).
+- model_mismatch, a stretch row that gates nothing, reads 1.212 dB in its worst sample
+  against 0.5 dB, and 9 of the 30 samples exceed 0.5 dB. The transducer amplifier's
   offset and the sink ratio's mismatch, below, set it.
 - The transducer's fine sink ratio rises 0.69% from 1.12 V to 10 mV at ff_hot, from sink
   leakage at 85 C, against a budget of 0.2% (-0.17% at tt, -0.19% at ss_cold).
@@ -336,11 +337,9 @@ any of them.
   trip of +0.165 mV at ff_hot against 0.05 mV.
 - The equivalent offset without mismatch is 0.101 mV at tt, 0.047 mV at ss_cold and
   0.277 mV at ff_hot, against a budget of 0.1 mV.
-- A converter clock period costs 237.7 accepted time points at tt in conv_fine against a
-  budget of 200, and the converter-level runs of CI take 1,279,870 points against 900,000,
-  the model's conversions included, in 4,430.8 clock periods.
-- The whole of CI took 21,063 s of user CPU time on eight cores, about 176 minutes on two
-  cores against 120. CI has not been run on a two-core machine.
+- Under mismatch the model departs from the transistors where the follower's and the
+  transducer's offsets nearly cancel the 10 mV level at the transducer's input. In
+  fixed-seed sample 13 at tt it reads code 289 at 10 mV where the transistors read 303.
 - At the crossings of the ranges, cmp_noise reads 85.9, 61.7 and 89.5 uV at ff 3.0 V 85 C,
   ff wcs 3.0 V -40 C and ss bcs 3.6 V 85 C against 60 uV. Every block works there and
   every other row of the configuration is met (runs/crossings.txt).
