@@ -45,7 +45,7 @@ if {$bench eq "sample"} {
         puts stderr "conv: the sample bench needs a sampled run (signoff sim ... --samples 2)"
         exit 2
     }
-    set samples [expr {[info exists env(SAMPLES)] ? $env(SAMPLES) : {3 4}}]
+    set samples [expr {[info exists env(SAMPLES)] ? $env(SAMPLES) : {3 29}}]
     set sample [lindex $samples [expr {$env(SIGNOFF_SEED) - 1}]]
     if {![string is integer -strict $sample] || $sample < 1} {
         puts stderr "conv: SAMPLES ($samples) names no sample for run $env(SIGNOFF_SEED)"

@@ -411,7 +411,7 @@ charge_10mv 40 (17 to 20 a corner), and the other benches signoff's default of 3
 mismatch sample under 9 minutes, model_curve under 2, every block bench under a minute).
 charge, offset and sample are make targets, outside CI: charge has 60 minutes (past 20
 minutes beside a CI run), offset the default (each sample under 4 minutes in `make
-offset`), and sample 100 (under 10 minutes for both samples side by side).
+offset`), and sample 100 (12 minutes a sample with two side by side, and 26 minutes for sample 9, whose 10 mV conversion was run again after a time-step stop).
 
 ## Use
 
