@@ -253,13 +253,14 @@ and 0.57409 dB (fast), and the error terms alone at 10 mV as -0.022 dB (offsets)
 together. These are model figures with parameters from the extracted core.
 
 The mismatch bench over its 30 fixed-seed samples at tt (`signoff sim signoff/julmon.toml
-mismatch --corner tt --samples 30` on the same tree) read vos_mv with a sigma of 3.035 mV,
+mismatch --corner tt --samples 30` on the same tree, block runs of the extracted core, and the
+CI run of 8614e9e alike) read vos_mv with a sigma of 3.035 mV,
 and a worst calibrated error from 30 mV to 1.0 V of 0.044 to 1.212 dB, above 0.5 dB in 9
 samples. The transducer amplifier's offset (sigma 2.85 mV over the samples) and the sink
 ratio's bend at 10 mV set both. model_mismatch is a stretch row, printed only.
 
 `make sample` converts 1.0 V, 100 mV and 10 mV of two named samples at tt with the
-transistors, beside the model of the same part, and writes runs/sample.txt. Its
+transistors and the extracted core, beside the model of the same part, and writes runs/sample.txt. Its
 configuration, benches/sample.toml, has a stretch row of two samples only so that signoff
 draws a mismatch sample; the bench then puts the named sample's seed into its header. On
 sample 3 (follower offset +4.2 mV) and sample 29 (vos_mv +8.94 mV, the largest):
@@ -269,7 +270,7 @@ sample 3 (follower offset +4.2 mV) and sample 29 (vos_mv +8.94 mV, the largest):
 | 3 | 8, 146, 279 | 8, 146, 280 | +0.650 dB | +0.507 dB |
 | 29 | 7, 151, 263 | 7, 151, 264 | +4.333 dB | +4.296 dB |
 
-The errors are taken from unrounded counts. Both samples print the same vos_mv as their
+The errors are taken from unrounded counts; the run is `make sample` on eeabf41. Both samples print the same vos_mv as their
 samples of the mismatch bench, which shows that the conversions draw the same parts. A
 hand run of the same bench on samples 9 and 13 found the model within one code of the
 transistors at 10 mV in sample 9 and 14 codes early in sample 13 (289 against 303), where
