@@ -8,28 +8,40 @@ vclk_on clk_on 0 {vdd}
 * held capacitor voltage, 10 mV above vcm
 vvc vc 0 0.51
 
+* Each copy has a bias cell of its own, wired as in julmon_core: ib_vf to the follower,
+* ib_pre to the preamp, and ib_vct into a copy of the transducer amplifier's bias diode.
+* The mirror noise of ib_vf reaches vf through the follower's output stage.
+
 * converter's comparator: follower into inp, noisy 10 kohm source on inn
-iibf1 ibf1 0 10u
+iref1 vdd ibias1 10u
+cref1 ibias1 0 1p
+xbias1 ibias1 ibf1 ibv1 ib1 vcasn1 vcasp1 vdd 0 bias
+xmv1 ibv1 ibv1 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xfol1 vc inp1 inp1 ibf1 vdd 0 follower_amp
 cw_vf1 inp1 0 25f
-iib1 ib1 0 10u
 vsig1 sig1 0 dc 0.51 ac 1
 rsrc1 sig1 inn1 10k
 xpre1 inp1 inn1 outp1 outn1 ib1 vdd 0 preamp
 xsa1 outp1 outn1 clk sap1 san1 vdd 0 strongarm
 
 * the same with the source noiseless
-iibf2 ibf2 0 10u
+iref2 vdd ibias2 10u
+cref2 ibias2 0 1p
+xbias2 ibias2 ibf2 ibv2 ib2 vcasn2 vcasp2 vdd 0 bias
+xmv2 ibv2 ibv2 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 xfol2 vc inp2 inp2 ibf2 vdd 0 follower_amp
 cw_vf2 inp2 0 25f
-iib2 ib2 0 10u
 vsig2 sig2 0 dc 0.51 ac 1
 rsrc2 sig2 inn2 10k noisy=0
 xpre2 inp2 inn2 outp2 outn2 ib2 vdd 0 preamp
 xsa2 outp2 outn2 clk sap2 san2 vdd 0 strongarm
 
-* preamp alone, inp on a quiet source
-iib3 ib3 0 10u
+* preamp alone, inp on a quiet source; ib_vf into a copy of the follower's bias diode
+iref3 vdd ibias3 10u
+cref3 ibias3 0 1p
+xbias3 ibias3 ibf3 ibv3 ib3 vcasn3 vcasp3 vdd 0 bias
+xmf3 ibf3 ibf3 vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmv3 ibv3 ibv3 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 vfol3 inp3 0 0.51
 vsig3 sig3 0 dc 0.51 ac 1
 rsrc3 sig3 inn3 10k noisy=0
