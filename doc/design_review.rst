@@ -54,7 +54,7 @@ First review
        1.1 pF a side (output pole 2.4 MHz at tt).
      - cmp_noise at every corner with the 10 kohm source in the deck: the preamp with
        its source 31.8 uV at tt, 22.2 uV at ss_cold, 46.3 uV at ff_hot. With the
-       follower in front (W8) 58.3, 41.0 and 85.9 uV; unmet at ff_hot.
+       follower in front, see W8 and Y5.
    * - R4
      - serious
      - ss_cold, 3.0 V, vc = 1.62 V: body effect needs 2.9 V on the transducer gate and
@@ -387,8 +387,9 @@ the fix, one bench at one corner, unless another run is named.
        share and the StrongARM's estimate (its input noise over the preamp's gain). The
        follower was not changed: three redesigns traded noise for margin
        (``notes/follower-noise.md``).
-     - cmp_noise: 58.3 uV at tt, 41.0 uV at ss_cold, 85.9 uV at ff_hot, the follower's
-       share 48.8, 34.5 and 72.3 uV; unmet at ff_hot, listed in ``signoff/pending``.
+     - cmp_noise with ideal bias sources: 58.3 uV at tt, 41.0 uV at ss_cold, 85.9 uV
+       at ff_hot, the follower's share 48.8, 34.5 and 72.3 uV. With the bias cell, see
+       Y5.
    * - W9
      - minor
      - The steps were read from whole codes; at ff_hot the fast span is 41 codes, so one
@@ -659,6 +660,12 @@ drawn cells from their extraction and the other cells from their schematics.
        cores) among the part's characteristics.
      - The CI budgets are in the README only.
      - doc/datasheet.md, "Not met".
+   * - Y5
+     - serious
+     - cmp_noise biased follower and preamp from ideal sources, leaving out the bias
+       mirror's noise.
+     - Both are biased from the bias cell, as in julmon_core.
+     - cmp_noise on 7b482df: 62.7, 42.9 and 97.1 uV; unmet at tt and ff_hot.
    * - G1
      - serious
      - The charge a pulse was fitted over three steps. With a chopped transducer

@@ -88,7 +88,9 @@ cells from their schematics; the block benches use the same configuration, so an
 that contains a drawn cell simulates its extraction. signoff words such a row "met on the
 schematic" because the other cells are schematics. The margin is the worst corner's
 distance to the limit, as a share of the limit. Unmet rows stand in signoff/pending with
-their reasons.
+their reasons. The cmp_noise row comes from `signoff sim signoff/julmon.toml cmp_noise
+--corner CORNER` on 7b482df, whose bench biases the follower and the preamp from the bias
+cell. It fails at tt and at ff_hot.
 
 | row | limit | tt | ss_cold | ff_hot | margin | bench | status |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +101,7 @@ their reasons.
 | step_fast, from counts, worst of 249 and 251 ns | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | conv_fast | met |
 | tconv_fine | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | conv_fine | met |
 | tconv_fast, worst of 249 and 251 ns | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | conv_fast | met |
-| cmp_noise, follower in front | at most 60 uV | 58.3 | 41.0 | 85.9 | | cmp_noise | unmet at ff_hot |
+| cmp_noise, follower in front | at most 60 uV | 62.7 | 42.9 | 97.1 | | cmp_noise | unmet at tt and ff_hot |
 | offset, sigma of 30 samples | at most 1.2 mV | 3.035 | | | | mismatch | unmet |
 | idd_fine | at most 250 uA | 197.6 | | | 21% | conv_fine | met |
 | model_agree, model against transistors | at most 2 codes | 1 | | | | conv_fine | met, model with the extracted core |

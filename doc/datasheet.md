@@ -192,7 +192,7 @@ negative margin is a missed limit.
 | step_fast, mean step, worst of 249 and 251 ns (dB) | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | extracted core | conv_fast | met |
 | tconv_fine, 10 mV from precharge to valid (us) | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | extracted core | conv_fine | met |
 | tconv_fast, 10 mV, worst of 249 and 251 ns (us) | at most 60 us | 36.5 | 58.0 | 21.5 | 3.3% | extracted core | conv_fast | met |
-| cmp_noise, comparator input noise with the follower and source in front (uV rms) | at most 60 uV rms | 58.3 | 41.0 | 85.9 | -43% | schematic | cmp_noise | not met at ff_hot |
+| cmp_noise, comparator input noise with the follower and source in front (uV rms) | at most 60 uV rms | 62.7 | 42.9 | 97.1 | -62% | schematic | cmp_noise on 7b482df | not met at tt and ff_hot |
 | offset, sigma of 30 fixed-seed samples (mV) | at most 1.2 mV | 3.035 | | | -153% | extracted core | mismatch | not met |
 | pm_follower, phase margin with real loads (deg) | at least 60 deg | 85.3 | 105.5 | 70.9 | 18% | extracted core | stab_follower | met |
 | pm_transducer, worst over operating points and modes (deg) | at least 60 deg | 67.6 | 73.2 | 62.1 | 3.5% | extracted core | stab_transducer | met |
@@ -210,7 +210,8 @@ run once with no corner (the flow times its own slow and fast Liberty corners). 
 prints the extracted-core rows as "met on the schematic", because the cells other than
 the drawn ones are schematics. cmp_noise is an estimate from .noise of the preamp with
 the follower and the 10 kohm source in front, because ngspice has no periodic noise
-analysis. The offset row's samples are mismatch draws of the whole core, each taken from
+analysis. The follower and the preamp are biased from the bias cell as in julmon_core,
+with the 10 uA reference behind 1 pF at the ibias pin. The offset row's samples are mismatch draws of the whole core, each taken from
 block runs of one draw through the model's equations (vos_mv in the README's model
 section).
 
@@ -314,9 +315,10 @@ range, because a positive offset can make a 0 V input trip before the count limi
 The following items stand in signoff/pending. No limit of the specification is eased for
 any of them.
 
-- cmp_noise reads 85.9 uV rms at ff_hot against 60 uV. The follower gives 72.3 uV of it,
-  the preamp 32.0 uV and the 10 kohm source 33.4 uV. It is met at tt (58.3 uV) and
-  ss_cold (41.0 uV). Three follower redesigns are recorded in notes/follower-noise.md.
+- cmp_noise fails at tt and at ff_hot. It reads 62.7 uV rms at tt and 97.1 uV at ff_hot
+  against 60 uV, and is met at ss_cold (42.9 uV). At ff_hot the follower with its bias
+  gives 85.1 uV of it, the preamp 32.5 uV and the 10 kohm source 33.4 uV. Three follower
+  redesigns are recorded in notes/follower-noise.md.
 - The offset has a sigma of 3.035 mV over 30 samples at tt against 1.2 mV. The
   transducer amplifier's offset dominates (sigma 2.85 mV). A chopped amplifier gives
   0.62 mV on the schematic, but drawn it leaves 57.6 deg of phase margin at ff_hot and
@@ -340,8 +342,8 @@ any of them.
 - Under mismatch the model departs from the transistors where the follower's and the
   transducer's offsets nearly cancel the 10 mV level at the transducer's input. In
   fixed-seed sample 13 at tt it reads code 289 at 10 mV where the transistors read 303.
-- At the crossings of the ranges, cmp_noise reads 85.9, 61.7 and 89.5 uV at ff 3.0 V 85 C,
-  ff wcs 3.0 V -40 C and ss bcs 3.6 V 85 C against 60 uV. Every block works there and
+- At the crossings of the ranges, cmp_noise reads 97.2, 77.2 and 102.3 uV at ff 3.0 V
+  85 C, ff wcs 3.0 V -40 C and ss bcs 3.6 V 85 C against 60 uV. Every block works there and
   every other row of the configuration is met (runs/crossings.txt).
 
 The budgets above are the project's shares of the specification's rows. The error at
