@@ -70,12 +70,12 @@ First review
        comes in whole steps.
      - Every error but quantisation is held below 0.2 dB by its allocation (offsets,
        charge, leakage, ratio flatness, lag).
-     - conv_fine at every corner, err_10mv_db as the worst over quantisation phases
-       (second review, S2): -1.10 dB at tt, -1.64 dB at ss_cold and -0.70 dB at ff_hot
-       before W1; now +0.276, -0.087 and -0.235 dB in the sign-off run of CI, met on
-       the schematic. With the extracted acc_cell, transducer_amp and transducer_path,
-       +0.276 dB at tt and +0.173 dB at ss_cold (single runs of conv_fine); every corner
-       in the README's CI run.
+     - conv_fine at every corner, err_10mv_db as the worst over a quantisation phase
+       common to the three codes (second review, S2): -1.10 dB at tt, -1.64 dB at
+       ss_cold and -0.70 dB at ff_hot before W1; now +0.276, -0.087 and -0.235 dB in
+       the sign-off run of CI, met on the schematic. With the extracted acc_cell,
+       transducer_amp and transducer_path, +0.276 dB at tt and +0.173 dB at ss_cold
+       (single runs of conv_fine); every corner in the README's CI run.
        The model bench prints each error term alone at 10 mV at its corner
        (model_curve, err_10mv_offsets_db, _charge_db, _leakage_db and _bend_db), with
        each parameter from a block run of the extracted core: -0.014, +0.033, -0.0001
@@ -83,8 +83,8 @@ First review
    * - R6
      - serious
      - ss_cold, fast, 10 mV with a full-period precharge: code 118, valid at 60.0 us.
-     - Precharge in the clk-low half before the first decision (julmon_ctrl), so a code N
-       takes N + 1 periods; SW0 at most 500 ohm.
+     - Precharge in the clk-low half before the first decision (julmon_ctrl), so a trip
+       at code N takes N + 1 periods; SW0 at most 500 ohm.
      - conv_fast at every corner, tconv_us, worst of 249 to 251 ns: 37.0 us at
        tt, 58.5 us at ss_cold, 22.0 us at ff_hot; met.
    * - R7
@@ -141,7 +141,7 @@ Second review
        (0.24 dB) and fails at another (0.71 dB).
      - conv_fine finds unrounded counts from the preamp's settled output at the two
        decisions around each trip, and err_10mv_db is the worst calibrated code error
-       over every quantisation phase (``caldb::worst_phase_db``).
+       over a quantisation phase common to the three codes (``caldb::worst_phase_db``).
      - ``tests/caldb.test`` (known answers, both signs); conv_fine prints err_10mv_db,
        err_10mv_code_db and err_10mv_cont_db; at tt the worst phase reads +0.276 dB in
        the sign-off run of CI; met on the schematic (see R5).
@@ -666,6 +666,12 @@ drawn cells from their extraction and the other cells from their schematics.
        mirror's noise.
      - Both are biased from the bias cell, as in julmon_core.
      - cmp_noise on 7b482df: 62.7, 42.9 and 97.1 uV; unmet at tt and ff_hot.
+   * - Y6
+     - minor
+     - At the count limit a conversion takes the limit's periods, not N + 1. Codes read
+       at independent phases can add two steps of quantisation to error_10mv.
+     - The datasheet and README say both.
+     - The logic bench checks each conversion's length.
    * - G1
      - serious
      - The charge a pulse was fitted over three steps. With a chopped transducer

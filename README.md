@@ -73,8 +73,10 @@ ngspice through d_cosim with Icarus.
 | over, under | out | input above U0 (code 0), or count limit reached (640 fine, 160 fast) |
 
 The step is proportional to the pulse width, which is the clk high time, so the clock's
-duty cycle is part of the step's +-1% spread. A conversion that ends with code N takes
-N + 1 clock periods from the start of its precharge to valid.
+duty cycle is part of the step's +-1% spread. A conversion that ends with a trip at code
+N takes N + 1 clock periods from the start of its precharge to valid. A conversion that
+reaches the count limit (640 fine, 160 fast) without a trip ends after exactly that many
+periods, with under high and code at the limit.
 
 ## Results
 
@@ -96,7 +98,7 @@ cell. It fails at tt and at ff_hot.
 |---|---|---|---|---|---|---|---|
 | function_typ, fit error of seven codes | at most 1.0 dB | 0.0125 | | | 99% | conv_fine | met |
 | function, decade ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 | conv_fine | met |
-| error_10mv, worst phase | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | conv_fine | met with the extracted core |
+| error_10mv, worst quantisation phase common to the three codes | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | conv_fine | met with the extracted core |
 | step_fine, from counts | at most 0.25 dB | 0.1386 | 0.0868 | 0.2341 | 6.4% | conv_fine | met |
 | step_fast, from counts, worst of 249 and 251 ns | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | conv_fast | met |
 | tconv_fine | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | conv_fine | met |
@@ -290,9 +292,8 @@ model iterates it, lies below the input, or the count limit. Each result is held
 code with no tolerance, and away from the held levels also to N = ln(Uin/U0) / ln(xi)
 rounded up. The bench also checks over and under, code_fast against the mode that the
 conversion ran in, one valid pulse for each result with the result held through it, and
-the length of every conversion. A conversion that ends with code N takes N + 1 clock
-periods from the start of its precharge to valid, and one that ends under range takes the
-count limit's 640 or 160 periods.
+the length of every conversion: N + 1 periods for a trip at code N, and exactly the count
+limit's 640 or 160 periods for a conversion that ends under range.
 
 | case | stimulus |
 |---|---|

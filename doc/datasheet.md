@@ -129,8 +129,10 @@ comparator's preamp settles on the new held voltage. julmon_ctrl reads each deci
 the next falling edge. On a trip it stores the count as code, raises valid, drops run and
 holds pre for the following clk-low half, which is the precharge of the next conversion.
 
-A conversion that ends with code N takes N + 1 clock periods from the start of its
-precharge to valid. Conversions follow one another without a gap.
+A conversion that ends with a trip at code N takes N + 1 clock periods from the start of
+its precharge to valid. A conversion that reaches the count limit (640 fine, 160 fast)
+without a trip ends after exactly that many periods, with under high and code at the
+limit. Conversions follow one another without a gap.
 
 ```
                F0     R0     F1     R1     F2     R2     F3     R3
@@ -152,11 +154,10 @@ The diagram shows a conversion that ends with code 2:
 | F3 | code = 2, valid high, run low, precharge of the next conversion |
 
 The pulse after the tripping decision does no harm, because the capacitor is precharged
-next. A conversion that passes the count limit (640 fine, 160 fast) ends with under high
-and code at the limit. The mode pin is synchronised in two stages and taken only at a
-precharge, so a conversion always runs in one mode, named by code_fast. A mode held for
-three periods before a precharge is taken there. After reset the first precharge starts
-within three periods of the release of rst_n.
+next. The mode pin is synchronised in two stages and taken only at a precharge, so a
+conversion always runs in one mode, named by code_fast. A mode held for three periods
+before a precharge is taken there. After reset the first precharge starts within three
+periods of the release of rst_n.
 
 ![One conversion of 100 mV at tt](demo_decay.png)
 
@@ -187,7 +188,7 @@ negative margin is a missed limit.
 |---|---|---|---|---|---|---|---|---|
 | function_typ, worst distance of seven codes from the best-fit line, fine | at most 1.0 dB | 0.0125 | | | 99% | extracted core | conv_fine | met |
 | function, codes from 100 mV to 10 mV over codes from 1.0 V to 100 mV, fine | 0.9 to 1.1 | 1.000 | 1.000 | 1.012 | 0.088 (8%) | extracted core | conv_fine | met |
-| error_10mv, calibrated error at 10 mV, worst quantisation phase, fine (dB) | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | extracted core | conv_fine | met |
+| error_10mv, calibrated error at 10 mV, worst quantisation phase common to the three codes, fine (dB) | +-0.5 dB | -0.139 | -0.087 | -0.235 | 53% | extracted core | conv_fine | met |
 | step_fine, mean step from 1.0 V to 10 mV (dB) | at most 0.25 dB | 0.1386 | 0.0868 | 0.2341 | 6.4% | extracted core | conv_fine | met |
 | step_fast, mean step, worst of 249 and 251 ns (dB) | at most 1.0 dB | 0.579 | 0.362 | 0.984 | 1.6% | extracted core | conv_fast | met |
 | tconv_fine, 10 mV from precharge to valid (us) | at most 250 us | 148.5 | 236.5 | 88.5 | 5.4% | extracted core | conv_fine | met |
@@ -274,7 +275,9 @@ without quantisation. In fine mode the model stays within 0.02 dB from 10 mV to 
 every corner (largest 0.018 dB at 10 mV at ss_cold). The transistor points read more at
 the bottom of the range: 0.055, 0.048 and 0.062 dB at 10 mV at tt, ss_cold and ff_hot, and
 0.026 dB at 21.5 mV at tt. A code adds its quantisation of up to one step to this error,
-and the error_10mv row above is the worst case of that over every quantisation phase.
+and the error_10mv row above is the worst case of that over a phase common to the three
+codes. Codes read once at each calibration point fall at independent phases, and their
+quantisation can then reach two steps.
 
 ## Supply current
 
