@@ -90,9 +90,9 @@ cells from their schematics; the block benches use the same configuration, so an
 that contains a drawn cell simulates its extraction. signoff words such a row "met on the
 schematic" because the other cells are schematics. The margin is the worst corner's
 distance to the limit, as a share of the limit. Unmet rows stand in signoff/pending with
-their reasons. The cmp_noise row comes from `signoff sim signoff/julmon.toml cmp_noise
---corner CORNER` on 7b482df, whose bench biases the follower and the preamp from the bias
-cell. It fails at tt and at ff_hot.
+their reasons. The CI run of 0fdc6a7 gave the same figures in every row but cmp_noise,
+whose bench now biases the follower and the preamp from the bias cell. The cmp_noise row
+comes from that run, and it fails at tt and at ff_hot.
 
 | row | limit | tt | ss_cold | ff_hot | margin | bench | status |
 |---|---|---|---|---|---|---|---|
@@ -364,15 +364,16 @@ set of rules, so both corners time the same parasitics.
 
 ## CI cost
 
-`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 8614e9e,
-beside a read-only copy of shared/, on this machine's eight cores, took 44.2 minutes of
-wall time and 14,070 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN with
+`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone of 0fdc6a7,
+beside a read-only copy of shared/, on this machine's eight cores, took 52.4 minutes of
+wall time and 17,415 s of user CPU time (exit 0, suites 5 passed, julmon SIGNOFF OPEN with
 cmp_noise and offset open, the three drawn cells SIGNOFF PASS, every planted fault
-caught). The runs before it, with transfer, the model bench and the offset bench in CI,
-took 17,368 to 21,063 s. On two cores 14,070 s is about 117 minutes by CPU time alone,
-against the 105 minutes that CI must keep within, and CI has not been run pinned to two
-cores; this stands in signoff/pending as ci_two_cores. The CPU time of one run varies by
-about 15% on this machine.
+caught). The run of 8614e9e, whose converter-level runs were the same to the time point,
+took 44.2 minutes and 14,070 s, and the runs before it, with transfer, the model bench and
+the offset bench in CI, took 17,368 to 21,063 s. On two cores 17,415 s is about 145
+minutes by CPU time alone, against the 105 minutes that CI must keep within, and CI has
+not been run pinned to two cores; this stands in signoff/pending as ci_two_cores. The CPU
+time of the same runs differed by 24% between those two CI runs on this machine.
 
 No bench of CI converts an input that another converts at the same corner: conv_fine
 converts 1.0 V, 100 mV and 10 mV at every corner and 464, 215, 46.4 and 21.5 mV at tt,
@@ -380,7 +381,8 @@ conv_fast converts 1.0 V and 10 mV in fast mode, and the model's benches run blo
 and no conversion. The four configurations run side by side, and every conversion, trip
 search and block run of a command bench runs in its own ngspice process at once, the
 lowest input first because its conversion is the longest. The converter-level runs of
-that CI took these counts (ngspice's `rusage all`, as the benches print them):
+the CI runs of 8614e9e and 0fdc6a7 took the same counts (ngspice's `rusage all`, as the
+benches print them):
 
 | runs | clock periods | accepted time points | points a period |
 |---|---|---|---|
@@ -399,7 +401,7 @@ trtol 7 and the same reltol; their points count with the stopped runs', so conv_
 370.2 points a period at tt. The totals are over the 900,000 points of the budget, and a
 period at tt is over 200; both stand in signoff/pending (time_points, ci_time_points), and
 notes/converter-time-points.md and notes/offset-bench-windows.md record the settings
-tried. The totals were summed from the build folder of that run with
+tried. The totals were summed from the build folder of each run with
 
     grep -ahE '^(periods_total|points_total|trip_periods|trip_points|block_periods|block_points) = ' \
         build/signoff/julmon/spec/{conv_fine,conv_fast,model_curve,mismatch}/*/command.log \
@@ -408,11 +410,12 @@ tried. The totals were summed from the build folder of that run with
 which gives periods and points of the conversions (periods_total, points_total), of the
 trip searches and of the block runs under their own names.
 
-Every bench has a time-out of at least twice its time in that run, with the machine full
-(from the start and end times of each bench's files): conv_fine 100 minutes (43 at
-ss_cold, 36 at tt), conv_fast 70 (34 at ss_cold, one retry included), flow 10 (2.0),
-charge_10mv 40 (17 to 20 a corner), and the other benches signoff's default of 30 (each
-mismatch sample under 9 minutes, model_curve under 2, every block bench under a minute).
+Every bench has a time-out of at least twice its time in the CI run of 0fdc6a7, with the
+machine full (from the start and end times of each bench's files): conv_fine 110 minutes
+(50.5 at ss_cold, 40.6 at tt), conv_fast 80 (37.9 at ss_cold, one retry included), flow 10
+(2.3), charge_10mv 40 (18.0 to 19.7 a corner), and the other benches signoff's default of
+30 (each mismatch sample at most 11.3 minutes, model_curve 2.1, every block bench under
+2).
 charge, offset and sample are make targets, outside CI: charge has 60 minutes (past 20
 minutes beside a CI run), offset the default (each sample under 4 minutes in `make
 offset`), and sample 100 (12 minutes a sample with two side by side, and 26 minutes for sample 9, whose 10 mV conversion was run again after a time-step stop).
