@@ -212,9 +212,9 @@ prints the extracted-core rows as "met on the schematic", because the cells othe
 the drawn ones are schematics. cmp_noise is an estimate from .noise of the preamp with
 the follower and the 10 kohm source in front, because ngspice has no periodic noise
 analysis. The follower and the preamp are biased from the bias cell as in julmon_core,
-with the 10 uA reference behind 1 pF at the ibias pin. The offset row's samples are mismatch draws of the whole core, each taken from
-block runs of one draw through the model's equations (vos_mv in the README's model
-section).
+with the 10 uA reference behind 1 pF at the ibias pin. The offset row's samples are
+mismatch draws of the whole core, each taken from block runs of one draw through the
+model's equations (vos_mv in the README's model section).
 
 ### Model rows
 
@@ -346,8 +346,8 @@ any of them.
   transducer's offsets nearly cancel the 10 mV level at the transducer's input. In
   fixed-seed sample 13 at tt it reads code 289 at 10 mV where the transistors read 303.
 - At the crossings of the ranges, cmp_noise reads 97.2, 77.2 and 102.3 uV at ff 3.0 V
-  85 C, ff wcs 3.0 V -40 C and ss bcs 3.6 V 85 C against 60 uV. Every block works there and
-  every other row of the configuration is met (runs/crossings.txt).
+  85 C, ff wcs 3.0 V -40 C and ss bcs 3.6 V 85 C against 60 uV. Every block works there
+  and every other row of the configuration is met (runs/crossings.txt).
 
 The budgets above are the project's shares of the specification's rows. The error at
 10 mV, which they feed, is met at every corner on the nominal design.

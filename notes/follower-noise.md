@@ -1,6 +1,6 @@
 # Follower noise at the comparator
 
-cmp_noise first drove the preamp's inp from an ideal source, so the follower's noise was left out of the row. With follower_amp in unity gain on inp, as in the converter, and the follower and preamp still biased from ideal 10 uA sources, the bench read 58.3 uV at tt, 41.0 uV at ss_cold and 85.9 uV at ff_hot, of which the follower gives 48.8, 34.5 and 72.3 uV. The preamp alone (20.5, 13.4 and 32.0 uV) and the 10 kOhm source (24.3, 17.7 and 33.4 uV) are unchanged.
+cmp_noise first drove the preamp's inp from an ideal source, so the follower's noise was left out of the row. With follower_amp in unity gain on inp, as in the converter, and the follower and preamp still biased from ideal 10 uA sources, the bench read 58.3 uV at tt, 41.0 uV at ss_cold and 85.9 uV at ff_hot, of which the follower gave 48.8, 34.5 and 72.3 uV. The preamp alone (20.5, 13.4 and 32.0 uV) and the 10 kOhm source (24.3, 17.7 and 33.4 uV) were unchanged by the follower.
 
 The follower's noise does not fall with the input pair's gm. In a unity-gain Miller amplifier the output noise power goes as kT/Cc times a noise factor, and the preamp's output pole (2.4 MHz at tt, 4.1 MHz at ff_hot) lies near the follower's own bandwidth, so little of it is cut. At ff_hot the bias diode (xmpb), whose noise reaches the output stage through xmp7, and the output stage itself (xmp7, xmn6 and the nulling resistor) give more than the input pair does.
 
